@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+"""Skimming error of the Lewskim cell, from a skim bench's waveforms.
+
+    skim_error = (Iskim - Ibg) / Ibg
+
+Iskim is the current the skimmer's supply delivers, Iskim = -I(VDDSK) (ngspice gives a
+supply's branch current as the current into its + terminal, so a supply that sources
+current reads negative). Ibg is the selected detector's own current, I(Vdetk) through the
+0 V sense source in series with its cathode, in a background frame where the skimmer is
+idle. Both are time averages (trapezoidal) over the same window at the end of the skim
+phase, at the reset level.
+
+Inputs (written by the deck with wrdata, wr_singlescale and wr_vecnames):
+    --background  time and i(vdet0)..i(vdet3) of the background pass
+    --skim        time and i(vddsk) of the skimming pass
+    --cases       one line a case: NAME DETECTOR T_FROM T_TO [figure]
+                  'figure' marks a case printed as skim_error_pct
+Prints `name = number` lines: skim_error_pct for each marked case, skim_worst_pct (the
+signed error of largest magnitude over all cases), and per case its error and currents.
+Exits non-zero, printing nothing under those names, on a missing or garbled waveform.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class WaveformError(ValueError):
+    """A waveform that is missing, empty, garbled or does not cover a window."""
+
+
+def read_wave(path: Path) -> dict[str, np.ndarray]:
+    """Columns of a wrdata file by name: {'time': ..., 'i(vddsk)': ...}."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"no waveform {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise WaveformError(f"{path} holds too few rows")
+    names = [name.lower() for name in lines[0]]
+    try:
+        data = np.array([[float(x) for x in row] for row in lines[1:]])
+    except ValueError as error:
+        raise WaveformError(f"{path}: a value is not a number ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise WaveformError(f"{path}: rows do not match its {len(names)} named columns")
+    if not np.all(np.isfinite(data)):
+        raise WaveformError(f"{path}: values that are not finite")
+    columns = dict(zip(names, data.T))
+    time = columns.get("time")
+    if time is None:
+        raise WaveformError(f"{path}: no time column")
+    if np.any(np.diff(time) < 0):
+        raise WaveformError(f"{path}: time runs backwards")
+    return columns
+
+
+def window_mean(time: np.ndarray, value: np.ndarray, t_from: float, t_to: float) -> float:
+    """Time average of value over [t_from, t_to], trapezoidal, with the window's edges interpolated."""
+    if not t_to > t_from:
+        raise WaveformError(f"empty window {t_from} to {t_to}")
+    if t_from < time[0] or t_to > time[-1]:
+        raise WaveformError(f"window {t_from} to {t_to} lies outside the waveform ({time[0]} to {time[-1]})")
+    inside = (time > t_from) & (time < t_to)
+    t = np.concatenate([[t_from], time[inside], [t_to]])
+    v = np.concatenate([[np.interp(t_from, time, value)], value[inside], [np.interp(t_to, time, value)]])
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (t_to - t_from))
+
+
+def skimmed_current(i_vddsk: np.ndarray) -> np.ndarray:
+    """The current the skimmer sources, from its supply's branch current."""
+    return -np.asarray(i_vddsk, dtype=float)
+
+
+def skim_error_pct(i_skim: float, i_bg: float) -> float:
+    if not i_bg > 0:
+        raise WaveformError(f"background current {i_bg} is not positive")
+    return 100.0 * (i_skim - i_bg) / i_bg
+
+
+def read_cases(path: Path) -> list[tuple[str, int, float, float, bool]]:
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"no case list {path}")
+    cases = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) not in (4, 5) or (len(words) == 5 and words[4] != "figure"):
+            raise WaveformError(f"{path}:{number}: expected NAME DETECTOR T_FROM T_TO [figure]")
+        try:
+            cases.append((words[0], int(words[1]), float(words[2]), float(words[3]), len(words) == 5))
+        except ValueError:
+            raise WaveformError(f"{path}:{number}: a number is garbled") from None
+    if not cases:
+        raise WaveformError(f"{path} lists no case")
+    return cases
+
+
+def measure(background: dict, skim: dict, cases) -> list[dict]:
+    if "i(vddsk)" not in skim:
+        raise WaveformError("the skim waveform has no i(vddsk)")
+    results = []
+    for name, det, t_from, t_to, figure in cases:
+        column = f"i(vdet{det})"
+        if column not in background:
+            raise WaveformError(f"the background waveform has no {column}")
+        i_bg = window_mean(background["time"], background[column], t_from, t_to)
+        i_skim = window_mean(skim["time"], skimmed_current(skim["i(vddsk)"]), t_from, t_to)
+        results.append({"name": name, "figure": figure, "ibg": i_bg, "iskim": i_skim,
+                        "error": skim_error_pct(i_skim, i_bg)})
+    return results
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--background", required=True)
+    parser.add_argument("--skim", required=True)
+    parser.add_argument("--cases", required=True)
+    args = parser.parse_args(argv)
+    try:
+        results = measure(read_wave(args.background), read_wave(args.skim), read_cases(args.cases))
+    except WaveformError as error:
+        print(f"skim_error: {error}", file=sys.stderr)
+        return 1
+    for r in results:
+        print(f"skim_{r['name']}_ibg_na = {r['ibg'] * 1e9:.4f}")
+        print(f"skim_{r['name']}_iskim_na = {r['iskim'] * 1e9:.4f}")
+        print(f"skim_{r['name']}_error_pct = {r['error']:.4f}")
+    for r in results:
+        if r["figure"]:
+            print(f"skim_error_pct = {r['error']:.4f}")
+    worst = max(results, key=lambda r: abs(r["error"]))
+    print(f"skim_worst_pct = {worst['error']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
