@@ -5,7 +5,7 @@
 *   VCP    OTA PMOS cascode gate, 0.063 (fs_cold) to 0.084 V (sf_hot), tap of the reference stack
 *   VCN    OTA NMOS cascode gate and gate of the OTA's triode degeneration (= IBIAS node),
 *          0.855 (sf_hot) to 0.921 V (fs_cold)
-*   VCS    skimmer PMOS cascode gate, VDD - 0.80 V at tt (pfet_01v8_lvt diode, 0.1 uA)
+*   VCS    skimmer PMOS cascode gate, VDD - 0.96 V at tt (pfet_01v8_lvt diode, 0.1 uA)
 * Sized for VDD 1.62 to 1.98 V, -40 to 85 C, sky130A corners tt ss ff sf fs.
 * Current: 1 uA (IBIAS) + 0.2 uA (VBP) + 0.1 uA (VCS): 1.280 uA at tt (2.30 uW), 1.252 ss_cold,
 * 1.303 ff_hot, 1.294 sf_hot, 1.261 fs_cold (ota_ac bench, from a transient); budget 1.5 uA.
@@ -46,7 +46,10 @@ XMB3E Y3    VCN Y3B  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5.25
 XMB3F Y3B   VCN Y3C  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5.25
 XMB3G Y3C   VCN Y3D  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5.25
 XMB3H Y3D   VCN VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5.25
-* VCS diode: pfet_01v8_lvt, W/L 0.035 puts 0.1 uA in strong inversion, VSG 0.80 V at tt
-* (0.95 ss_cold, 0.65 ff_hot, 0.86 sf_hot, 0.74 fs_cold). Retune here: L sets VSG (L 12 -> 0.80 V).
-XMCS  VCS   VCS VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12
+* VCS diode: pfet_01v8_lvt, W/L 0.42/24 as two series L = 12 legs (the model bins stop at L 20),
+* 0.1 uA in strong inversion. The skimmer's window for VDD - VCS (skimmer_memory.sp, every
+* corner) is 0.8 to 1.1 V wide open; L 24 centres it: VSG about 0.96 V at tt, tracking the
+* skimmer's own pfet_01v8_lvt threshold over corners. Retune here: L sets VSG (L 12 gave 0.80 V).
+XMCS1 VCS   VCS NCS  VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12
+XMCS2 NCS   VCS VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12
 .ends bias
