@@ -14,35 +14,37 @@ def write_wave(path, names, columns):
     return path
 
 
-@pytest.fixture
-def waves(tmp_path):
-    """A background of 50 nA on detector 1, stepping on at 10 us; a skimmer that steps
-    from 0 to 50.5 nA at 20 us and holds it through the window 30 to 40 us: +1.000 %."""
-    t = np.linspace(0, 50e-6, 501)
+def wave_of(path, skim_na):
+    """Detector 1 carries 50 nA from 10 us on; the skimmer idles until 60 us, then steps to
+    skim_na. Background window 30-40 us, skim window 80-90 us."""
+    t = np.linspace(0, 100e-6, 1001)
     bg = np.where(t >= 10e-6, 50e-9, 0.0)
     other = np.full_like(t, 7e-9)
-    background = write_wave(tmp_path / "bg.dat", ["time", "i(vdet0)", "i(vdet1)"], [t, other, bg])
     # The skimmer's supply sources the current, so ngspice reads it negative.
-    skim = write_wave(tmp_path / "skim.dat", ["time", "i(vddsk)"], [t, -np.where(t >= 20e-6, 50.5e-9, 0.0)])
+    skim = -np.where(t >= 60e-6, skim_na * 1e-9, 0.0)
+    return write_wave(path, ["time", "i(vddsk)", "i(vdet0)", "i(vdet1)"], [t, skim, other, bg])
+
+
+@pytest.fixture
+def case_file(tmp_path):
     cases = tmp_path / "cases.txt"
-    cases.write_text("# name det from to\nlo_min 1 30e-6 40e-6 figure\n")
-    return background, skim, cases
+    cases.write_text("# name det bg_from bg_to skim_from skim_to\nlo_min 1 30e-6 40e-6 80e-6 90e-6 figure\n")
+    return cases
 
 
-def test_known_step_gives_known_error(waves):
-    background, skim, cases = waves
-    (r,) = se.measure(se.read_wave(background), se.read_wave(skim), se.read_cases(cases))
+def test_known_step_gives_known_error(tmp_path, case_file):
+    """50.5 nA skimmed from a 50 nA background: +1.000 %."""
+    wave = wave_of(tmp_path / "w.dat", 50.5)
+    (r,) = se.measure(se.read_wave(wave), se.read_cases(case_file))
     assert r["ibg"] == pytest.approx(50e-9, rel=1e-9)
     assert r["iskim"] == pytest.approx(50.5e-9, rel=1e-9)
     assert r["error"] == pytest.approx(1.0, abs=1e-6)
 
 
-def test_sign_of_supply_current(waves):
+def test_sign_of_supply_current(tmp_path, case_file):
     """A skimmer that sources less than the background reads as a negative error, never as -201 %."""
-    background, _, cases = waves
-    t = np.linspace(0, 50e-6, 501)
-    skim = write_wave(background.parent / "low.dat", ["time", "i(vddsk)"], [t, np.full_like(t, -49.5e-9)])
-    (r,) = se.measure(se.read_wave(background), se.read_wave(skim), se.read_cases(cases))
+    wave = wave_of(tmp_path / "w.dat", 49.5)
+    (r,) = se.measure(se.read_wave(wave), se.read_cases(case_file))
     assert r["error"] == pytest.approx(-1.0, abs=1e-6)
 
 
@@ -53,42 +55,46 @@ def test_window_mean_of_a_step_inside_the_window():
     assert se.window_mean(t, v, 0.0, 2.0) == pytest.approx(2.0, rel=1e-6)
 
 
-def test_main_prints_figures(waves, capsys):
-    background, skim, cases = waves
-    assert se.main(["--background", str(background), "--skim", str(skim), "--cases", str(cases)]) == 0
+def test_main_prints_figures(tmp_path, case_file, capsys):
+    wave_of(tmp_path / "w.dat", 50.5)
+    assert se.main(["--dir", str(tmp_path), "--wave", "w.dat", "--cases", case_file.name]) == 0
     out = capsys.readouterr().out
     assert "skim_error_pct = 1.0000" in out
     assert "skim_worst_pct = 1.0000" in out
 
 
-def test_missing_waveform_fails(waves, capsys):
-    background, _, cases = waves
-    code = se.main(["--background", str(background), "--skim", str(background.parent / "none.dat"),
-                    "--cases", str(cases)])
-    assert code == 1
+def test_missing_waveform_fails(tmp_path, case_file, capsys):
+    assert se.main(["--dir", str(tmp_path), "--wave", "none.dat", "--cases", case_file.name]) == 1
     assert "skim_error_pct" not in capsys.readouterr().out
 
 
-def test_garbled_waveform_fails(waves):
-    background, skim, cases = waves
-    text = skim.read_text().splitlines()
+def test_garbled_waveform_fails(tmp_path):
+    wave = wave_of(tmp_path / "w.dat", 50.5)
+    text = wave.read_text().splitlines()
     text[5] = text[5].replace("e-", "x-", 1)
-    skim.write_text("\n".join(text) + "\n")
+    wave.write_text("\n".join(text) + "\n")
     with pytest.raises(se.WaveformError):
-        se.read_wave(skim)
+        se.read_wave(wave)
 
 
-def test_truncated_waveform_fails(waves):
-    """A run cut short does not reach the window: an error, not a figure."""
-    background, skim, cases = waves
-    skim.write_text("\n".join(skim.read_text().splitlines()[:200]) + "\n")
+def test_truncated_waveform_fails(tmp_path, case_file):
+    """A run cut short does not reach the skim window: an error, not a figure."""
+    wave = wave_of(tmp_path / "w.dat", 50.5)
+    wave.write_text("\n".join(wave.read_text().splitlines()[:700]) + "\n")
     with pytest.raises(se.WaveformError):
-        se.measure(se.read_wave(background), se.read_wave(skim), se.read_cases(cases))
+        se.measure(se.read_wave(wave), se.read_cases(case_file))
 
 
-def test_missing_column_fails(waves, tmp_path):
-    background, skim, _ = waves
+def test_missing_column_fails(tmp_path):
+    wave = wave_of(tmp_path / "w.dat", 50.5)
     cases = tmp_path / "c3.txt"
-    cases.write_text("hi_max 3 30e-6 40e-6 figure\n")
+    cases.write_text("hi_max 3 30e-6 40e-6 80e-6 90e-6 figure\n")
     with pytest.raises(se.WaveformError):
-        se.measure(se.read_wave(background), se.read_wave(skim), se.read_cases(cases))
+        se.measure(se.read_wave(wave), se.read_cases(cases))
+
+
+def test_garbled_case_line_fails(tmp_path):
+    cases = tmp_path / "c.txt"
+    cases.write_text("lo_min 1 30e-6 40e-6 80e-6\n")
+    with pytest.raises(se.WaveformError):
+        se.read_cases(cases)

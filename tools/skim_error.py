@@ -6,22 +6,25 @@
 Iskim is the current the skimmer's supply delivers, Iskim = -I(VDDSK) (ngspice gives a
 supply's branch current as the current into its + terminal, so a supply that sources
 current reads negative). Ibg is the selected detector's own current, I(Vdetk) through the
-0 V sense source in series with its cathode, in a background frame where the skimmer is
-idle. Both are time averages (trapezoidal) over the same window at the end of the skim
-phase, at the reset level.
+0 V sense source in series with its cathode, in a background sub-frame of the same run
+where the skimmer is idle. Both are time averages (trapezoidal) over a window at the end
+of the skim phase, at the reset level: Ibg in the background sub-frame, Iskim in the
+skimming sub-frame of the same detector.
 
-Inputs (written by the deck with wrdata, wr_singlescale and wr_vecnames):
-    --background  time and i(vdet0)..i(vdet3) of the background pass
-    --skim        time and i(vddsk) of the skimming pass
-    --cases       one line a case: NAME DETECTOR T_FROM T_TO [figure]
-                  'figure' marks a case printed as skim_error_pct
+Inputs:
+    --wave   the bench's waveform (wrdata, wr_singlescale, wr_vecnames): time, i(vddsk),
+             i(vdet0)..i(vdet3)
+    --cases  one line a case: NAME DETECTOR BG_FROM BG_TO SKIM_FROM SKIM_TO [figure]
+             'figure' marks a case printed as skim_error_pct
 Prints `name = number` lines: skim_error_pct for each marked case, skim_worst_pct (the
 signed error of largest magnitude over all cases), and per case its error and currents.
+Relative paths are taken in --dir (default $SIGNOFF_DIR, the bench's run folder).
 Exits non-zero, printing nothing under those names, on a missing or garbled waveform.
 """
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -81,7 +84,7 @@ def skim_error_pct(i_skim: float, i_bg: float) -> float:
     return 100.0 * (i_skim - i_bg) / i_bg
 
 
-def read_cases(path: Path) -> list[tuple[str, int, float, float, bool]]:
+def read_cases(path: Path) -> list[tuple]:
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"no case list {path}")
@@ -90,10 +93,11 @@ def read_cases(path: Path) -> list[tuple[str, int, float, float, bool]]:
         words = line.split()
         if not words or words[0].startswith("#"):
             continue
-        if len(words) not in (4, 5) or (len(words) == 5 and words[4] != "figure"):
-            raise WaveformError(f"{path}:{number}: expected NAME DETECTOR T_FROM T_TO [figure]")
+        if len(words) not in (6, 7) or (len(words) == 7 and words[6] != "figure"):
+            raise WaveformError(f"{path}:{number}: expected NAME DETECTOR BG_FROM BG_TO SKIM_FROM SKIM_TO [figure]")
         try:
-            cases.append((words[0], int(words[1]), float(words[2]), float(words[3]), len(words) == 5))
+            cases.append((words[0], int(words[1]), float(words[2]), float(words[3]),
+                          float(words[4]), float(words[5]), len(words) == 7))
         except ValueError:
             raise WaveformError(f"{path}:{number}: a number is garbled") from None
     if not cases:
@@ -101,16 +105,18 @@ def read_cases(path: Path) -> list[tuple[str, int, float, float, bool]]:
     return cases
 
 
-def measure(background: dict, skim: dict, cases) -> list[dict]:
-    if "i(vddsk)" not in skim:
-        raise WaveformError("the skim waveform has no i(vddsk)")
+def measure(wave: dict, cases) -> list[dict]:
+    if "i(vddsk)" not in wave:
+        raise WaveformError("the waveform has no i(vddsk)")
     results = []
-    for name, det, t_from, t_to, figure in cases:
+    for name, det, bg_from, bg_to, sk_from, sk_to, figure in cases:
         column = f"i(vdet{det})"
-        if column not in background:
-            raise WaveformError(f"the background waveform has no {column}")
-        i_bg = window_mean(background["time"], background[column], t_from, t_to)
-        i_skim = window_mean(skim["time"], skimmed_current(skim["i(vddsk)"]), t_from, t_to)
+        if column not in wave:
+            raise WaveformError(f"the waveform has no {column}")
+        if not bg_to <= sk_from:
+            raise WaveformError(f"case {name}: the background window must come before the skim window")
+        i_bg = window_mean(wave["time"], wave[column], bg_from, bg_to)
+        i_skim = window_mean(wave["time"], skimmed_current(wave["i(vddsk)"]), sk_from, sk_to)
         results.append({"name": name, "figure": figure, "ibg": i_bg, "iskim": i_skim,
                         "error": skim_error_pct(i_skim, i_bg)})
     return results
@@ -118,12 +124,14 @@ def measure(background: dict, skim: dict, cases) -> list[dict]:
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--background", required=True)
-    parser.add_argument("--skim", required=True)
+    parser.add_argument("--wave", required=True)
     parser.add_argument("--cases", required=True)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."),
+                        help="folder of the files (default: $SIGNOFF_DIR, the bench's run folder)")
     args = parser.parse_args(argv)
+    folder = Path(args.dir)
     try:
-        results = measure(read_wave(args.background), read_wave(args.skim), read_cases(args.cases))
+        results = measure(read_wave(folder / args.wave), read_cases(folder / args.cases))
     except WaveformError as error:
         print(f"skim_error: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,46 @@
+Lewskim power bench: supply power averaged over a frame, tt
+* A background frame, then one low-range frame of four sub-frames (the longer frame,
+* 125 us a sub-frame) at 75 nA background and 20 nA signal. Power is taken over the
+* second frame: VDD times (I(VDD) less the column load's 1 uA) plus VDD times IBIAS.
+* VDDSK, VDUMP, VRST and ICAL carry only skimmed, detector, integrated and calibration
+* current, which the specification excludes.
+* Prints: power_uw; idd_ua (average VDD current without the column load).
+.include $ROOT/benches/lib/timing.spice
+.include $ROOT/benches/lib/phases.spice
+.include $ROOT/benches/lib/detector.spice
+.include $ROOT/benches/lib/cell_env.spice
+
+.param bg = 75n sig = 20n
+.param t_b = 1u
+.param t_f = {t_b + 4*tsub_lo}
+.param tstop = {t_f + 4*tsub_lo + 1u}
+Vp_tf p_tf 0 {t_f}
+Vph0 ph0 0 PWL(0 {bg*1e6} {t_f} {bg*1e6} {t_f+tr} {(bg+sig)*1e6})
+Vph1 ph1 0 PWL(0 {bg*1e6} {t_f} {bg*1e6} {t_f+tr} {(bg+sig)*1e6})
+Vph2 ph2 0 PWL(0 {bg*1e6} {t_f} {bg*1e6} {t_f+tr} {(bg+sig)*1e6})
+Vph3 ph3 0 PWL(0 {bg*1e6} {t_f} {bg*1e6} {t_f+tr} {(bg+sig)*1e6})
+Xb0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_b} hi=0 det=0 sk=0 integ=0 calm=1
+Xb1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_b+tsub_lo} hi=0 det=1 sk=0 integ=0 calm=1
+Xb2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_b+2*tsub_lo} hi=0 det=2 sk=0 integ=0 calm=1
+Xb3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_b+3*tsub_lo} hi=0 det=3 sk=0 integ=0 calm=1
+Xf0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_f} hi=0 det=0
+Xf1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_f+tsub_lo} hi=0 det=1
+Xf2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_f+2*tsub_lo} hi=0 det=2
+Xf3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_f+3*tsub_lo} hi=0 det=3
+
+.tran 20n {tstop}
+.control
+save i(vdd) v(vdd) p_tf p_tsub_lo
+run
+let ta = v(p_tf)[0]
+let tb = ta + 4*v(p_tsub_lo)[0]
+meas tran idd avg i(vdd) from=$&ta to=$&tb
+meas tran vddv avg v(vdd) from=$&ta to=$&tb
+* ngspice reads a supply's delivered current as negative
+let iddn = -idd - 1u
+let p = 1e6*(vddv*iddn + vddv*1u)
+let iua = 1e6*iddn
+echo "power_uw = $&p"
+echo "idd_ua = $&iua"
+.endc
+.end
