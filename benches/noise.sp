@@ -11,11 +11,12 @@ Lewskim noise bench: output noise estimate, low range, 100 nA background
 *      and T/Cint it is the memorized term. The memory's channel noise while it skims,
 *      4kT (2/3) gm through the same window, is the memory-channel term.
 * kT/C terms: reset on Cint (no double sampling), hold on Ch times the follower's gain.
+*   D  INT's capacitance (low range) and HOLD's, by AC in the same run: Cint weights A.
 * Prints: out_noise_mv; and each term: input_path_mv, follower_mv, memorized_mv,
 * memory_channel_mv, reset_ktc_mv, hold_ktc_mv.
 .include $ROOT/benches/lib/detector.spice
 .param dnoise = 0
-.param tint_n = 12u cint_n = 0.88p ch_n = 0.2p tframe_n = 500.8u
+.param tint_n = 12u tframe_n = 500.8u
 .param vint_n = 0.9 vhold_n = 0.9 ical_n = 1u
 Vdd VDD 0 {vdd}
 Iref 0 IBIAS 1u
@@ -32,7 +33,7 @@ Vsel1 SEL1 0 0
 Vsel2 SEL2 0 0
 Vsel3 SEL3 0 0
 Vsteer STEER 0 {vdd}
-Vph0 ph0 0 0.105
+Vph0 ph0 0 DC 0.105 AC 1
 Vph1 ph1 0 0.1
 Vph2 ph2 0 0.1
 Vph3 ph3 0 0.1
@@ -46,7 +47,7 @@ Rskb SKB 0 1e12 noisy=0
 Vint INTA 0 {vint_n}
 Hin nina 0 Vint 1
 * ---- B: follower ----
-Vhold HOLDB 0 {vhold_n}
+Vhold HOLDB 0 DC {vhold_n} AC 1
 Vrsel RSELB 0 {vdd}
 Xsf HOLDB OUTB RSELB VDD 0 follower
 Icol OUTB 0 1u
@@ -58,67 +59,96 @@ Vphi1 PHI1C 0 {vdd}
 Vphi2 PHI2C 0 {vdd}
 Vskim SKIMC 0 0
 Vrng RNGC 0 0
-Ical 0 ICALC {ical_n}
+Ical 0 ICALC DC {ical_n} AC 1
 Xskim ICALC SKOC SKBC CALC PHI1C PHI2C SKIMC RNGC VCS VDDSK VDD 0 skimmer
 Vskb SKBC 0 0.35
 Vp_t p_t 0 {tint_n}
-Vp_c p_c 0 {cint_n}
-Vp_h p_h 0 {ch_n}
+* ---- D: capacitances, by AC: INT (low range, RST open, SH tracking, sbdi drains on VDUMP)
+* and HOLD (SH open); a 1e12 ohm leg gives each floating node its DC level
+Vdd_d D0D 0 0.35
+Votao_d OTAOD 0 0.8
+Vsel_d SELD 0 0
+Vrng_d RNGD 0 0
+Vrst_d RSTD 0 0
+Vsh_on SHON 0 {vdd}
+Vsh_off SHOFF 0 0
+Vlev_d LEVD 0 0.9
+Xsbdi_d D0D D0D D0D D0D INND OTAOD INTD SKBD LEVD LEVD SELD SELD SELD SELD SELD VDD 0 sbdi
+Xint_d INTD RNGD RSTD LEVD VDD 0 integrator
+Xsh_d INTD HOLDD SHON VDD 0 sample_hold
+Xsf_d HOLDD OUTD RSELB VDD 0 follower
+Rint_d INTD LEVD 1e12 noisy=0
+Rskb_d SKBD 0 1e12 noisy=0
+Iint_d 0 INTD DC 0 AC 1
+Xsh_e LEVD HOLDE SHOFF VDD 0 sample_hold
+Xsf_e HOLDE OUTE RSELB VDD 0 follower
+Rhold_e HOLDE LEVD 1e12 noisy=0
+Ihold_e 0 HOLDE DC 0 AC 1
+Icol_d OUTD 0 1u
+Icol_e OUTE 0 1u
 Vp_f p_f 0 {tframe_n}
 Vp_i p_i 0 {ical_n}
 
 .control
 op
-let tc = v(ptemp)
-let kt = 1.380649e-23*(tc + 273.15)
-let tw = v(p_t)
-let ci = v(p_c)
-let chd = v(p_h)
-let ff = 1/v(p_f)
-let ic = v(p_i)
-let gmem_v = v(xskim.memg)
+set tc = $&v(ptemp)
+set tw = $&v(p_t)
+set ff = $&v(p_f)
+set ic = $&v(p_i)
+set g1 = $&v(xskim.memg)
 let vsgm = v(vdd) - v(xskim.memg)
+echo "memory_vsg_v = $&vsgm"
+* INT's and HOLD's capacitance from their impedance at 10 kHz (1 A of AC drive)
+ac lin 1 10k 10k
+let cint = 1/(2*pi*10k*abs(v(intd)))
+let chold = 1/(2*pi*10k*abs(v(holde)))
+set ci = $&cint
+set chd = $&chold
 * memory gm from a 1 % step of ICAL (the memory carries ICAL/10)
 alter ical dc = 1.01e-6
 op
-let gmem_v2 = v(xskim.memg)
-let gm = abs(0.01*ic/10/(gmem_v2 - gmem_v))
+set g2 = $&v(xskim.memg)
 alter ical dc = 1e-6
-* A: noise current into INT, weighted by the window
+let kt = 1.380649e-23*($tc + 273.15)
+let gm = abs(0.01*$ic/10/($g2 - $g1))
+set kts = $&kt
+set gms = $&gm
+* A: noise current into INT (1 V of nina = 1 A), weighted by the window from the frame rate up
 noise v(nina) Vph0 dec 20 10 100meg
-setplot noise1
+* the noise command leaves its integrated plot current; its spectra are the plot before
+setplot previous
 let f = frequency
 let s = onoise_spectrum*onoise_spectrum
-let w = (sin(pi*f*tw)/(pi*f))^2/(ci*ci)
-let wf = w*(f > ff)
+let w = (sin(pi*f*$tw)/(pi*f))^2/($ci*$ci)
+let wf = w*(f gt 1/$ff)
 let va = integ(s*wf)
 let na = sqrt(va[length(va)-1])
-* memory channel noise while skimming, white, through the same window
-let sm = 4*kt*(2/3)*gm
+set nas = $&na
+* memory channel noise while skimming, white, 4kT (2/3) gm, through the same window
+let sm = 4*$kts*(2/3)*$gms
 let vm = integ(sm*wf)
 let nmc = sqrt(vm[length(vm)-1])
-* B: follower
+set nmcs = $&nmc
+* B: follower output noise with its column load
 noise v(outb) Vhold dec 20 10 1g
-setplot noise2
-let nb = onoise_total
-* C: memorize-phase noise on MEMG
+set nbs = $&onoise_total
+* C: memorize-phase noise on MEMG, sampled onto the memory when PHI2 opens
 noise v(xskim.memg) Ical dec 20 1 1g
-setplot
-let vg = onoise_total
-let nmem = gm*vg*tw/ci
-* kT/C terms; follower gain ~ 1 is taken at 0.85 as a round bound of its body-tied source
-let nrst = sqrt(kt/ci)
-let nhold = 0.85*sqrt(kt/chd)
-let tot = sqrt(na^2 + nb^2 + nmem^2 + nmc^2 + nrst^2 + nhold^2)
-let mv = 1e3
-let x1 = mv*tot
-let x2 = mv*na
-let x3 = mv*nb
-let x4 = mv*nmem
-let x5 = mv*nmc
-let x6 = mv*nrst
-let x7 = mv*nhold
-let g1 = 1e6*gm
+set vgs_n = $&onoise_total
+let nmem = $gms*$vgs_n*$tw/$ci
+* kT/C terms: reset on Cint; hold on Ch, through the follower (gain taken as 0.85, a round
+* bound for its body-tied source: int_chain gives 0.985 to 0.99)
+let nrst = sqrt($kts/$ci)
+let nhold = 0.85*sqrt($kts/$chd)
+let tot = sqrt($nas^2 + $nbs^2 + nmem^2 + $nmcs^2 + nrst^2 + nhold^2)
+let x1 = 1e3*tot
+let x2 = 1e3*$nas
+let x3 = 1e3*$nbs
+let x4 = 1e3*nmem
+let x5 = 1e3*$nmcs
+let x6 = 1e3*nrst
+let x7 = 1e3*nhold
+let g = 1e6*$gms
 echo "out_noise_mv = $&x1"
 echo "input_path_mv = $&x2"
 echo "follower_mv = $&x3"
@@ -126,7 +156,11 @@ echo "memorized_mv = $&x4"
 echo "memory_channel_mv = $&x5"
 echo "reset_ktc_mv = $&x6"
 echo "hold_ktc_mv = $&x7"
-echo "memory_gm_us = $&g1"
-echo "memory_vsg_v = $&vsgm"
+echo "memory_gm_us = $&g"
+let cpf = 1e12*$ci
+let hpf = 1e12*$chd
+echo "cint_pf = $&cpf"
+echo "chold_pf = $&hpf"
+echo "temp_c = $tc"
 .endc
 .end
