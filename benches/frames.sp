@@ -80,18 +80,18 @@ while k < 4
   let n = 1
   while n < 8
     let d = abs(y[4*n + k] - y[4*(n - 1) + k])
-    if d > worst
+    if d gt worst
       let worst = d
     end
-    if y[4*n + k] > hi
+    if y[4*n + k] gt hi
       let hi = y[4*n + k]
     end
-    if y[4*n + k] < lo
+    if y[4*n + k] lt lo
       let lo = y[4*n + k]
     end
     let n = n + 1
   end
-  if hi - lo > spread
+  if hi - lo gt spread
     let spread = hi - lo
   end
   let k = k + 1

@@ -1,17 +1,20 @@
 Lewskim inl bench: integration nonlinearity and full signal, both ranges
 * Low range at its highest background (100 nA), eight sub-frames with signal steps of
 * 5 to 40 nA; then high range at 1 uA with steps of 0.05 to 0.4 uA. The detectors are
-* read in turn (D0..D3, two measured frames a range: a, c). Each range starts with a
+* read in turn (D0..D3, two measured frames a range: a, c; steps 4 1 2 3, then 8 5 6 7). Each range starts with a
 * background frame that gives the calibration DAC each detector's Ibg (ICAL = 10 Ibg) and
 * one skimming warm-up frame (not measured), so the measured frames run in steady state:
 * the first memorize after an idle background frame starts with the mirror's gate run
-* down, which is a start-up effect, not a nonlinearity (doc/design-notes.md). Just before
-* the low range's measured frames sits a high-range sub-frame, so the 7.92 pF plate comes
-* from VSS (second review, case 1).
+* down, which is a start-up effect, not a nonlinearity (doc/design-notes.md).
+* Second review, case 1: between the low range's frames a and c sits a high-range sub-frame,
+* so detector 0's top step (40 nA, 0.545 V) is the first integration after a high-to-low
+* RANGE change, with the 7.92 pF plate coming from VSS. range_change_mv is that point's
+* distance from the line through the other seven (OUT, mV).
 * OUT is read while HOLD holds the sample (5 us into the next sub-frame); INL is the
 * largest distance from the least-squares line of OUT against the signal, in % of the
 * 0.6 V swing. full_signal_v is INT's swing over the 12 us at the top step.
-* Prints: inl_pct x2 and full_signal_v x2 (low, high), out_swing_v x2; transfer.txt.
+* Prints: inl_pct x2 and full_signal_v x2 (low, high), out_swing_v x2, range_change_mv;
+* transfer.txt.
 .include $ROOT/benches/lib/timing.spice
 .include $ROOT/benches/lib/phases.spice
 .include $ROOT/benches/lib/detector.spice
@@ -21,28 +24,30 @@ Lewskim inl bench: integration nonlinearity and full signal, both ranges
 .param bg_hi = 1u step_hi = 50n
 .param t_lb = 1u
 .param t_lw = {t_lb + 4*tsub_lo}
-.param t_pre = {t_lw + 4*tsub_lo}
-.param t_la = {t_pre + tsub_hi}
-.param t_lc = {t_la + 4*tsub_lo}
+.param t_la = {t_lw + 4*tsub_lo}
+.param t_pre = {t_la + 4*tsub_lo}
+.param t_lc = {t_pre + tsub_hi}
 .param t_hb = {t_lc + 4*tsub_lo}
 .param t_hw = {t_hb + 4*tsub_hi}
 .param t_ha = {t_hw + 4*tsub_hi}
 .param t_hc = {t_ha + 4*tsub_hi}
 .param tstop = {t_hc + 4*tsub_hi + 6u}
 Vp_tla p_tla 0 {t_la}
+Vp_tlc p_tlc 0 {t_lc}
 Vp_tha p_tha 0 {t_ha}
+Vp_thc p_thc 0 {t_hc}
 
-* photocurrents (1 V = 1 uA): detector k carries step k+1 in frame a and k+5 in frame c
-* (and in the warm-up frame before a); background alone in the background frames
+* photocurrents (1 V = 1 uA): detectors 0..3 carry steps 4 1 2 3 in frame a and 8 5 6 7
+* in frame c (and in the warm-up frame); background alone in the background frames
 .param ul = {bg_lo*1e6} sl = {step_lo*1e6} uh = {bg_hi*1e6} sh = {step_hi*1e6}
-Vph0 ph0 0 PWL(0 {ul} {t_lw} {ul} {t_lw+tr} {ul+5*sl} {t_la} {ul+5*sl} {t_la+tr} {ul+1*sl} {t_lc} {ul+1*sl} {t_lc+tr} {ul+5*sl}
-+ {t_hb} {ul+5*sl} {t_hb+tr} {uh} {t_hw} {uh} {t_hw+tr} {uh+5*sh} {t_ha} {uh+5*sh} {t_ha+tr} {uh+1*sh} {t_hc} {uh+1*sh} {t_hc+tr} {uh+5*sh})
-Vph1 ph1 0 PWL(0 {ul} {t_lw} {ul} {t_lw+tr} {ul+6*sl} {t_la} {ul+6*sl} {t_la+tr} {ul+2*sl} {t_lc} {ul+2*sl} {t_lc+tr} {ul+6*sl}
-+ {t_hb} {ul+6*sl} {t_hb+tr} {uh} {t_hw} {uh} {t_hw+tr} {uh+6*sh} {t_ha} {uh+6*sh} {t_ha+tr} {uh+2*sh} {t_hc} {uh+2*sh} {t_hc+tr} {uh+6*sh})
-Vph2 ph2 0 PWL(0 {ul} {t_lw} {ul} {t_lw+tr} {ul+7*sl} {t_la} {ul+7*sl} {t_la+tr} {ul+3*sl} {t_lc} {ul+3*sl} {t_lc+tr} {ul+7*sl}
-+ {t_hb} {ul+7*sl} {t_hb+tr} {uh} {t_hw} {uh} {t_hw+tr} {uh+7*sh} {t_ha} {uh+7*sh} {t_ha+tr} {uh+3*sh} {t_hc} {uh+3*sh} {t_hc+tr} {uh+7*sh})
-Vph3 ph3 0 PWL(0 {ul} {t_lw} {ul} {t_lw+tr} {ul+8*sl} {t_la} {ul+8*sl} {t_la+tr} {ul+4*sl} {t_lc} {ul+4*sl} {t_lc+tr} {ul+8*sl}
+Vph0 ph0 0 PWL(0 {ul} {t_lw} {ul} {t_lw+tr} {ul+8*sl} {t_la} {ul+8*sl} {t_la+tr} {ul+4*sl} {t_lc} {ul+4*sl} {t_lc+tr} {ul+8*sl}
 + {t_hb} {ul+8*sl} {t_hb+tr} {uh} {t_hw} {uh} {t_hw+tr} {uh+8*sh} {t_ha} {uh+8*sh} {t_ha+tr} {uh+4*sh} {t_hc} {uh+4*sh} {t_hc+tr} {uh+8*sh})
+Vph1 ph1 0 PWL(0 {ul} {t_lw} {ul} {t_lw+tr} {ul+5*sl} {t_la} {ul+5*sl} {t_la+tr} {ul+1*sl} {t_lc} {ul+1*sl} {t_lc+tr} {ul+5*sl}
++ {t_hb} {ul+5*sl} {t_hb+tr} {uh} {t_hw} {uh} {t_hw+tr} {uh+5*sh} {t_ha} {uh+5*sh} {t_ha+tr} {uh+1*sh} {t_hc} {uh+1*sh} {t_hc+tr} {uh+5*sh})
+Vph2 ph2 0 PWL(0 {ul} {t_lw} {ul} {t_lw+tr} {ul+6*sl} {t_la} {ul+6*sl} {t_la+tr} {ul+2*sl} {t_lc} {ul+2*sl} {t_lc+tr} {ul+6*sl}
++ {t_hb} {ul+6*sl} {t_hb+tr} {uh} {t_hw} {uh} {t_hw+tr} {uh+6*sh} {t_ha} {uh+6*sh} {t_ha+tr} {uh+2*sh} {t_hc} {uh+2*sh} {t_hc+tr} {uh+6*sh})
+Vph3 ph3 0 PWL(0 {ul} {t_lw} {ul} {t_lw+tr} {ul+7*sl} {t_la} {ul+7*sl} {t_la+tr} {ul+3*sl} {t_lc} {ul+3*sl} {t_lc+tr} {ul+7*sl}
++ {t_hb} {ul+7*sl} {t_hb+tr} {uh} {t_hw} {uh} {t_hw+tr} {uh+7*sh} {t_ha} {uh+7*sh} {t_ha+tr} {uh+3*sh} {t_hc} {uh+3*sh} {t_hc+tr} {uh+7*sh})
 
 Xlb0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_lb} hi=0 det=0 sk=0 integ=0 calm=1
 Xlb1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_lb+tsub_lo} hi=0 det=1 sk=0 integ=0 calm=1
@@ -52,12 +57,12 @@ Xlw0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0=
 Xlw1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_lw+tsub_lo} hi=0 det=1
 Xlw2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_lw+2*tsub_lo} hi=0 det=2
 Xlw3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_lw+3*tsub_lo} hi=0 det=3
-* high-range idle sub-frame: RANGE high, then low for the measured frames (case 1)
-Xpre s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_pre} hi=1 det=3 sk=0 integ=0
 Xla0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_la} hi=0 det=0
 Xla1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_la+tsub_lo} hi=0 det=1
 Xla2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_la+2*tsub_lo} hi=0 det=2
 Xla3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_la+3*tsub_lo} hi=0 det=3
+* high-range idle sub-frame between frames a and c: RANGE high, then low again (case 1)
+Xpre s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_pre} hi=1 det=3 sk=0 integ=0
 Xlc0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_lc} hi=0 det=0
 Xlc1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_lc+tsub_lo} hi=0 det=1
 Xlc2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_lc+2*tsub_lo} hi=0 det=2
@@ -81,7 +86,7 @@ Xhc3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0=
 
 .tran 20n {tstop}
 .control
-save v(out) v(xcell.int) v(xcell.hold) p_tsub_lo p_tsub_hi p_tskimend_lo p_tskimend_hi p_trso p_tint p_tla p_tha
+save v(out) v(xcell.int) v(xcell.hold) p_tsub_lo p_tsub_hi p_tskimend_lo p_tskimend_hi p_trso p_tint p_tla p_tlc p_tha p_thc
 run
 set wr_singlescale
 set wr_vecnames
@@ -93,39 +98,77 @@ let r = 0
 while r < 2
   if r = 0
     let t0 = v(p_tla)[0]
+    let t0c = v(p_tlc)[0]
     let tsub = v(p_tsub_lo)[0]
     let tis = v(p_tskimend_lo)[0] + v(p_trso)[0]
     let step = 5n
   else
     let t0 = v(p_tha)[0]
+    let t0c = v(p_thc)[0]
     let tsub = v(p_tsub_hi)[0]
     let tis = v(p_tskimend_hi)[0] + v(p_trso)[0]
     let step = 50n
   end
   let x = vector(8)
   let y = vector(8)
+  let stp = vector(8)
+  let stp[0] = 4
+  let stp[1] = 1
+  let stp[2] = 2
+  let stp[3] = 3
+  let stp[4] = 8
+  let stp[5] = 5
+  let stp[6] = 6
+  let stp[7] = 7
   let j = 0
   while j < 8
-    let ts = t0 + j*tsub
+    if j < 4
+      let ts = t0 + j*tsub
+    else
+      let ts = t0c + (j - 4)*tsub
+    end
     let tread = ts + tsub + 5u
     let tia = ts + tis
     let tib = tia + v(p_tint)[0] + 1u
     meas tran o find v(out) at=$&tread
     meas tran ia find v(xcell.int) at=$&tia
     meas tran ib find v(xcell.int) at=$&tib
-    let x[j] = (j + 1)*step
+    let x[j] = stp[j]*step
+    if j = 4
+      let swing = ia - ib
+    end
     let y[j] = o
     let xs = x[j]
     echo "$&r $&xs $&o $&ia $&ib" >> transfer.txt
     let j = j + 1
   end
-  let swing = ia - ib
   let mx = mean(x)
   let my = mean(y)
   let slope = mean((x - mx)*(y - my))/mean((x - mx)*(x - mx))
   let res = y - (my + slope*(x - mx))
   let inl = 100*vecmax(abs(res))/0.6
-  let osw = abs(y[7] - y[0])*8/7
+  let osw = abs(y[4] - y[1])*8/7
+  if r = 0
+*   second review, case 1: detector 0's top step, the first integration after RANGE went
+*   low again, against the line through the other seven points
+    let x7 = vector(7)
+    let y7 = vector(7)
+    let i = 0
+    let j = 0
+    while j < 8
+      if j ne 4
+        let x7[i] = x[j]
+        let y7[i] = y[j]
+        let i = i + 1
+      end
+      let j = j + 1
+    end
+    let mx7 = mean(x7)
+    let my7 = mean(y7)
+    let sl7 = mean((x7 - mx7)*(y7 - my7))/mean((x7 - mx7)*(x7 - mx7))
+    let rc = 1e3*(y[4] - (my7 + sl7*(x[4] - mx7)))
+    echo "range_change_mv = $&rc"
+  end
   echo "inl_pct = $&inl"
   echo "full_signal_v = $&swing"
   echo "out_swing_v = $&osw"
