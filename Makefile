@@ -9,7 +9,8 @@ SIMDIR := build/signoff/lewskim.sim.inl/spec/inl/tt
 # Typical whole-cell transfer, both ranges, at tt: the inl bench and a PNG of OUT against signal.
 sim:
 	signoff sim $(CONFIG) inl --corner tt
-	$(PY) tools/plot_transfer.py $(SIMDIR)/transfer.txt doc/transfer_tt.png
+	$(PY) tools/plot_transfer.py $(SIMDIR)/transfer.txt doc/transfer_tt.png \
+	  --title "Lewskim transfer, schematic, tt (make sim: signoff sim inl --corner tt, $$(date +%F))"
 
 # The gm/ID and delay tables the block sizes come from (build/gmid/, not committed).
 tables:

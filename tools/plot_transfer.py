@@ -41,7 +41,7 @@ def main(argv=None):
         ax.set_title(name, fontsize=9)
         ax.tick_params(labelsize=7)
         ax2.tick_params(labelsize=7)
-        ax.legend(fontsize=7, loc="upper right")
+        ax.legend(fontsize=7, loc="lower left")
     fig.suptitle(args.title, fontsize=9)
     fig.tight_layout()
     fig.savefig(args.png)
