@@ -11,7 +11,8 @@ Lewskim skim bench: skimming error at the reset level, both ranges' extremes
 * tools/skim_error.py (post) reads skim.dat and skim_cases.txt: Iskim = -I(VDDSK) at the
 * end of skim, Ibg from the background frame over the same place in the sub-frame.
 * Prints: skim_error_pct x4 (low lowest, low highest, high lowest, high highest) and
-* skim_worst_pct (post); sko_minus_ical_mv and vsg_mem_v x4; mirror_dd_mv x2 (the 10:1 pair's
+* skim_worst_pct (post), and the first sub-frame after each background frame (detector 0,
+* a start-up case, printed apart); sko_minus_ical_mv and vsg_mem_v x4; mirror_dd_mv x2 (the 10:1 pair's
 * drain difference, R5); dk_settle_uv x2 (R3).
 .include $ROOT/benches/lib/timing.spice
 .include $ROOT/benches/lib/phases.spice
@@ -94,6 +95,13 @@ echo "lo_min 2 $&lb2a $&lb2 $&ls2a $&ls2 figure" > skim_cases.txt
 echo "lo_max 1 $&lb1a $&lb1 $&ls1a $&ls1 figure" >> skim_cases.txt
 echo "hi_min 2 $&hb2a $&hb2 $&hs2a $&hs2 figure" >> skim_cases.txt
 echo "hi_max 1 $&hb1a $&hb1 $&hs1a $&hs1 figure" >> skim_cases.txt
+* detector 0, the first memorize after the idle background frame (a start-up case, printed only)
+let lb0a = lb - tw
+let ls0a = ls - tw
+let hb0a = hb - tw
+let hs0a = hs - tw
+echo "lo_first 0 $&lb0a $&lb $&ls0a $&ls" >> skim_cases.txt
+echo "hi_first 0 $&hb0a $&hb $&hs0a $&hs" >> skim_cases.txt
 * mirror output against its input at the end of memorize (R5), and the memory's VSG (R1)
 let m_lmin = v(p_tls)[0] + 2*tsl + v(p_tmem_lo)[0]
 let m_lmax = v(p_tls)[0] + tsl + v(p_tmem_lo)[0]

@@ -28,9 +28,12 @@ then falls with INT from VRST and stays at least 0.669 V above VSS. The two star
 within 0.074 mV at every corner (int_chain). RANGE has to change at least 8 us before RST
 opens, so that the precharge can settle.
 
-**Kept as.** The project row ``range_history`` in ``signoff/lewskim.toml``. In the inl
-bench, detector 0's top step (40 nA) is the first low-range integration after a high-range
-sub-frame, and the figure is that point's distance from the line through the other seven.
-With the fix it measures 0.098 mV at tt. The planted fault ``no_plate_precharge`` removes
-the precharge: it gives 98.2 mV and a full signal of only 0.366 V (inl bench, tt,
-2026-12-21).
+**Kept as.** The project row ``range_history`` in ``signoff/lewskim.toml``, on the
+history bench (``benches/history.sp``). The skimmer is off, and detector 0 carries 40 nA.
+The bench runs a steady low-range integration, then a high-range sub-frame, then a
+low-range integration. Its figure is the second swing less the first. With the fix it is
+0 mV at tt (the precharge restores the same state), and the plate stays at or above
+0.672 V. The planted fault ``no_plate_precharge`` removes the precharge, which gives
+-168.8 mV (history bench, tt, 2026-12-21). The inl bench also puts detector 0's top step
+right after a high-range sub-frame: 0.098 mV with the fix, 98.2 mV and a full signal of
+0.366 V without it.

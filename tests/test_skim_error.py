@@ -98,3 +98,17 @@ def test_garbled_case_line_fails(tmp_path):
     cases.write_text("lo_min 1 30e-6 40e-6 80e-6\n")
     with pytest.raises(se.WaveformError):
         se.read_cases(cases)
+
+
+def test_worst_is_taken_over_marked_cases_only(tmp_path, capsys):
+    """A start-up case printed apart (unmarked) does not set skim_worst_pct."""
+    wave_of(tmp_path / "w.dat", 50.5)
+    cases = tmp_path / "c.txt"
+    cases.write_text("lo_min 1 30e-6 40e-6 80e-6 90e-6 figure\n"
+                     "lo_first 0 30e-6 40e-6 80e-6 90e-6\n")
+    assert se.main(["--dir", str(tmp_path), "--wave", "w.dat", "--cases", cases.name]) == 0
+    out = capsys.readouterr().out
+    # detector 0 carries 7 nA: (50.5 - 7) / 7 = +621.4286 %
+    assert "skim_lo_first_error_pct = 621.4286" in out
+    assert "skim_worst_pct = 1.0000" in out
+    assert out.count("skim_error_pct = ") == 1

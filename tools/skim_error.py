@@ -17,7 +17,8 @@ Inputs:
     --cases  one line a case: NAME DETECTOR BG_FROM BG_TO SKIM_FROM SKIM_TO [figure]
              'figure' marks a case printed as skim_error_pct
 Prints `name = number` lines: skim_error_pct for each marked case, skim_worst_pct (the
-signed error of largest magnitude over all cases), and per case its error and currents.
+signed error of largest magnitude over the marked cases, or over all where none is
+marked), and per case its error and currents.
 Relative paths are taken in --dir (default $SIGNOFF_DIR, the bench's run folder).
 Exits non-zero, printing nothing under those names, on a missing or garbled waveform.
 """
@@ -142,7 +143,8 @@ def main(argv=None) -> int:
     for r in results:
         if r["figure"]:
             print(f"skim_error_pct = {r['error']:.4f}")
-    worst = max(results, key=lambda r: abs(r["error"]))
+    marked = [r for r in results if r["figure"]] or results
+    worst = max(marked, key=lambda r: abs(r["error"]))
     print(f"skim_worst_pct = {worst['error']:.4f}")
     return 0
 

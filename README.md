@@ -33,27 +33,28 @@ Blocks, one file each in `cells/`: `bias`, `ota`, `skimmer`, `sbdi`, `integrator
 
 ## Results (schematic)
 
-Every figure below comes from `signoff sim signoff/lewskim.toml BENCH --corner C
---samples 0`, run on 2026-12-21, on the schematic with its estimated wire loads. The tt
-column is for tt; the last column gives the range over the other four corners (ss_cold,
-ff_hot, sf_hot, fs_cold). The noise rows are at 85 C at every corner, as the specification
-states. `signoff run` in CI makes the same figures again on every run (see
-`build/signoff/lewskim/`).
+Every figure below comes from one `signoff run signoff/lewskim.toml` on 2026-12-21, on the
+schematic with its estimated wire loads, at the five corners of the specification (tt;
+ss_cold: ss, 1.62 V, -40 C, R and C high; ff_hot: ff, 1.98 V, 85 C, R and C low; sf_hot:
+sf, 1.62 V, 85 C; fs_cold: fs, 1.98 V, -40 C). The noise rows are at 85 C at every corner,
+as the specification states. The verdict was SIGNOFF OPEN: every failure is on
+`signoff/pending`. The two rows that moved after that run (range_history, now on its own
+bench) give the figures of `signoff sim ... --corner tt` on the same day.
 
 | row (bench.figure) | limit | tt | other corners | status |
 |---|---|---|---|---|
-| skim_error (skim.skim_error_pct) | -2 to 2 % | 0.042 to 0.089 % | -0.020 to 0.285 % | met |
-| skim_mismatch (skim.skim_worst_pct, 50 seeds) | mean +- 3 sigma in -3 to 3 %, ss_cold | — | CI run | see `signoff run` |
-| inl (inl.inl_pct) | at most 0.1 % | 0.041 % low, 0.003 % high | 0.015 % (ss_cold), 0.133 % (ff_hot), 0.175 % (sf_hot) | pending at the hot corners |
+| skim_error (skim.skim_error_pct) | -2 to 2 % | 0.042 to 0.089 % | -0.020 to 0.285 % (ff_hot) | met |
+| skim_mismatch (skim.skim_worst_pct) | mean +- 3 sigma in -3 to 3 %, 50 seeds, ss_cold | — | -1.37 to +1.22 % | met |
+| inl (inl.inl_pct) | at most 0.1 % | 0.041 % low, 0.003 % high | 0.015 (ss_cold), 0.105 (ff_hot), 0.175 (sf_hot), 0.033 % (fs_cold), low range | pending at ff_hot, sf_hot |
 | injection_efficiency (inj.inj_eff_pct) | at least 99 % | 99.97 % | 99.94 to 99.99 % | met |
 | phase_margin (loop.pm_deg) | at least 60 deg | 82.8 / 71.0 deg (50 nA / 0.5 uA) | 68.8 deg worst (fs_cold) | met |
 | output_noise (noise.out_noise_mv, 85 C) | at most 2.0 mV | 1.50 mV (estimate) | 1.40 to 1.64 mV (estimate) | met |
 | power (power.power_uw) | at most 15 uW, tt | 11.07 uW | — | met |
 | model_agreement (model.model_error_mv) | at most 6 mV | — | — | model not built (pending) |
 | output_noise_stretch | at most 1.0 mV (stretch) | 1.50 mV | 1.40 to 1.64 mV | unmet (pending) |
-| frame_to_frame (frames.frame_diff_mv) | at most 1 mV (stretch) | CI run | CI run | see `signoff run` |
-| typical_run (inl.full_signal_v), project row | 0.52 to 0.57 V, tt | 0.534 V low, 0.544 V high | — | met |
-| range_history (inl.range_change_mv), project row | -0.6 to 0.6 mV | 0.098 mV | — | met |
+| frame_to_frame (frames.frame_diff_mv) | at most 1 mV (stretch) | 5.32 mV | 0.19 (ss_cold) to 5.66 mV (ff_hot) | unmet (pending): the first sub-frame after calibration |
+| typical_run (inl.full_signal_v), project row | 0.52 to 0.57 V, tt | 0.534 V low, 0.544 V high | (not a row there: 0.483 V at ss_cold, 0.61 V at ff_hot, with the MIM at +-11 %) | met |
+| range_history (history.range_change_mv), project row | -0.6 to 0.6 mV | 0 mV, plate at least 0.672 V | — | met |
 | int_switches (switches.ron_kohm), project row | at most 50 kohm | 9.6 kohm | 24.4 kohm (ss_cold) | met |
 
 Whole-cell transfer at tt, both ranges (`make sim`, which also writes this plot):
@@ -80,17 +81,18 @@ the inl bench's `transfer.txt`.
 `signoff/pending`, and calls `make test`). While designing, run one bench at one corner:
 `signoff sim signoff/lewskim.toml BENCH --corner tt --samples 0`.
 
-Bench run times, one ngspice thread each (`time signoff sim ... --corner tt --samples 0`,
-2026-12-21, on this 8-core machine while other runs shared it): skim 2 min 13 s, inl 3 min 40 s,
-inj 35 s, loop, noise, switches and power under a minute each, frames about 6 min. A whole
-`signoff run` runs the five corners side by side, plus the skim bench for 50 mismatch seeds at
-ss_cold and the planted faults; its time is in the closing note of the issue that last ran it.
+Bench run times at tt, one ngspice thread each, from the sign-off run's folders (8 cores
+shared by 8 runs, 2026-12-21): skim 160 s, inl 286 s, frames 370 s, power 84 s, inj 50 s,
+history 35 s (alone), noise 12 s, loop 3 s, switches 3 s. The whole `signoff run` (five
+corners side by side, the skim bench for 50 mismatch seeds at ss_cold, five planted faults)
+took 45 min. That was while other runs shared the machine, and with the case-1 fault still on
+the inl bench; the fault now uses the history bench.
 
 ## Layout of the repository
 
 - `cells/` the blocks (SPICE subcircuits with the reason for each size beside the device).
 - `benches/` the sign-off decks (`skim`, `inl`, `inj`, `loop`, `noise`, `power`, `frames`,
-  `switches`); `benches/lib/` the timing parameters, phase generator, detector model and bench
+  `history`, `switches`); `benches/lib/` the timing parameters, phase generator, detector model and bench
   environment; `benches/blocks/` block-level design benches, run with `tools/blocksim`.
 - `tools/gmid.py` gm/ID and delay tables from ngspice sweeps (`make tables`, into
   `build/gmid/`); `tools/skim_error.py` the skimming error from the skim bench's waveforms;

@@ -36,8 +36,12 @@ BENCH --corner C --samples 0`, all on 2026-12-21.
    current the mirror's 10 x 720 um2 gate runs down, and 60 us of memorize then does not quite
    settle (review R3's concern). Fix in the bench, not the design: the INL is a steady-state
    figure, so each range now runs one skimming warm-up frame after its background frame
-   (inl at tt: 0.042 % low, 0.003 % high). **Open:** a system that calibrates in a frame of
-   its own should keep the mirror's gate pre-biased, or discard the first frame after it.
+   (inl at tt: 0.042 % low, 0.003 % high). The frames bench keeps the effect in view: at half
+   well (75 nA) the first sub-frame after the background frame is 5.3 mV off at OUT at tt,
+   and the 31 after it repeat within 0.2 uV (signoff run, 2026-12-21). The skim bench prints
+   the same start-up case apart (lo_first, hi_first). **Open:** a system that calibrates in a
+   frame of its own should keep the mirror's gate pre-biased, or discard the first frame
+   after it.
 
 ## OTA and bias
 
@@ -69,7 +73,9 @@ BENCH --corner C --samples 0`, all on 2026-12-21.
    at 0 V, followed INT down, and the range NMOS conducted below VSS. Fix: MPC precharges the
    plate to VRST while RST is on and RANGE is low; the two starts then agree within 0.003 to
    0.074 mV at every corner and the plate stays above 0.669 V. Kept as the project row
-   `range_history` (inl bench) with the planted fault `no_plate_precharge`.
+   `range_history` (history bench) with the planted fault `no_plate_precharge`; the row first
+   sat on the inl bench, whose 3.7 min run the fault repeats at every corner, so it moved to
+   a 35 s bench of its own.
 12. **The loop loses signal while INT ramps.** MI's drain follows INT; with gm/gds about 80
    the OTA must ramp OTAO about 7 mV in 12 us, and at about 1 MHz of GBW that leaves roughly
    80 uV at D_k, which the 100 kohm shunt turns into lost signal:
@@ -84,19 +90,24 @@ BENCH --corner C --samples 0`, all on 2026-12-21.
    this is below 0.07 mV; the droop left with `gmin=1e-15` is junction leakage, -0.55 mV in
    70 us at 85 C.
 
+16. **Full signal follows the MIM corner.** Not a limit of the specification (its typical run
+   is at tt), but a datasheet figure: INT's full-signal swing is 0.483 V at ss_cold (C high)
+   and 0.594 to 0.612 V at ff_hot (C low) against 0.534 to 0.544 V at tt (signoff run,
+   2026-12-21). The integration capacitors are MIM and nothing trims them.
+
 ## Benches
 
-16. **A static injection figure hid the ramp loss.** The first inj bench swept the photocurrent
+17. **A static injection figure hid the ramp loss.** The first inj bench swept the photocurrent
    at DC (99.986 % at tt), which cannot see item 12. Fix: inj integrates for real and takes a
    10 % step against an ideal 10 % step into INT in the same run: 99.97 % at tt.
-17. **The injection reference carried the switches' fixed charge.** Symptom: 97.4 % at tt.
+18. **The injection reference carried the switches' fixed charge.** Symptom: 97.4 % at tt.
    Cause: the reference swing (a lone ideal current) held the steering edges' charge, which
    does not cancel. Fix: the reference repeats the 47.5 nA sub-frame and adds the ideal step.
-18. **ngspice control-language traps** met here: `let d2 = ...` shadows the node vector d2
+19. **ngspice control-language traps** met here: `let d2 = ...` shadows the node vector d2
    (a failed `meas`); vectors made in one plot vanish after the next analysis (keep them in
    `set` variables or make them before the first analysis, in the const plot); `>` and `<>`
    in expressions are taken as redirection (use `gt`, `ne`); the spectra of `noise` are the
    plot before the one it leaves current (`setplot previous`); netlist `.meas` results never
    reach `.control`.
-19. **`signoff sim` runs a bench's mismatch samples** when a row on it has `samples`: the skim
+20. **`signoff sim` runs a bench's mismatch samples** when a row on it has `samples`: the skim
    bench took 50 runs until `--samples 0` was given while designing.
