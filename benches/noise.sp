@@ -10,7 +10,8 @@ Lewskim noise bench: output noise estimate, low range, 100 nA background
 *      PHI2 samples onto the memory; times the memory's gm (from a +-1 % step of ICAL)
 *      and T/Cint it is the memorized term. The memory's channel noise while it skims,
 *      4kT (2/3) gm through the same window, is the memory-channel term.
-* kT/C terms: reset on Cint (no double sampling), hold on Ch times the follower's gain.
+* kT/C terms: reset on Cint (no double sampling), hold on Ch times the follower's gain
+* (measured in the same AC run).
 *   D  INT's capacitance (low range) and HOLD's, by AC in the same run: Cint weights A.
 * Prints: out_noise_mv; and each term: input_path_mv, follower_mv, memorized_mv,
 * memory_channel_mv, reset_ktc_mv, hold_ktc_mv.
@@ -102,8 +103,11 @@ echo "memory_vsg_v = $&vsgm"
 ac lin 1 10k 10k
 let cint = 1/(2*pi*10k*abs(v(intd)))
 let chold = 1/(2*pi*10k*abs(v(holde)))
+* the follower's gain, OUT over HOLD (island B's HOLD source carries AC 1)
+let gsf = abs(v(outb))
 set ci = $&cint
 set chd = $&chold
+set gsfs = $&gsf
 * memory gm from a 1 % step of ICAL (the memory carries ICAL/10)
 alter ical dc = 1.01e-6
 op
@@ -136,10 +140,9 @@ set nbs = $&onoise_total
 noise v(xskim.memg) Ical dec 20 1 1g
 set vgs_n = $&onoise_total
 let nmem = $gms*$vgs_n*$tw/$ci
-* kT/C terms: reset on Cint; hold on Ch, through the follower (gain taken as 0.85, a round
-* bound for its body-tied source: int_chain gives 0.985 to 0.99)
+* kT/C terms: reset on Cint; hold on Ch, through the follower's measured gain
 let nrst = sqrt($kts/$ci)
-let nhold = 0.85*sqrt($kts/$chd)
+let nhold = $gsfs*sqrt($kts/$chd)
 let tot = sqrt($nas^2 + $nbs^2 + nmem^2 + $nmcs^2 + nrst^2 + nhold^2)
 let x1 = 1e3*tot
 let x2 = 1e3*$nas
@@ -161,6 +164,7 @@ let cpf = 1e12*$ci
 let hpf = 1e12*$chd
 echo "cint_pf = $&cpf"
 echo "chold_pf = $&hpf"
+echo "follower_gain = $gsfs"
 echo "temp_c = $tc"
 .endc
 .end

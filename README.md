@@ -39,7 +39,8 @@ ss_cold: ss, 1.62 V, -40 C, R and C high; ff_hot: ff, 1.98 V, 85 C, R and C low;
 sf, 1.62 V, 85 C; fs_cold: fs, 1.98 V, -40 C). The noise rows are at 85 C at every corner,
 as the specification states. The verdict was SIGNOFF OPEN: every failure is on
 `signoff/pending`. The two rows that moved after that run (range_history, now on its own
-bench) give the figures of `signoff sim ... --corner tt` on the same day.
+bench, and noise, whose hold term now takes the follower's gain measured in the run) give
+the figures of `signoff sim ... --corner C` on the same day.
 
 | row (bench.figure) | limit | tt | other corners | status |
 |---|---|---|---|---|
@@ -48,10 +49,10 @@ bench) give the figures of `signoff sim ... --corner tt` on the same day.
 | inl (inl.inl_pct) | at most 0.1 % | 0.041 % low, 0.003 % high | 0.015 (ss_cold), 0.105 (ff_hot), 0.175 (sf_hot), 0.033 % (fs_cold), low range | pending at ff_hot, sf_hot |
 | injection_efficiency (inj.inj_eff_pct) | at least 99 % | 99.97 % | 99.94 to 99.99 % | met |
 | phase_margin (loop.pm_deg) | at least 60 deg | 82.8 / 71.0 deg (50 nA / 0.5 uA) | 68.8 deg worst (fs_cold) | met |
-| output_noise (noise.out_noise_mv, 85 C) | at most 2.0 mV | 1.50 mV (estimate) | 1.40 to 1.64 mV (estimate) | met |
+| output_noise (noise.out_noise_mv, 85 C) | at most 2.0 mV | 1.51 mV (estimate) | 1.40 to 1.64 mV (estimate) | met |
 | power (power.power_uw) | at most 15 uW, tt | 11.07 uW | — | met |
 | model_agreement (model.model_error_mv) | at most 6 mV | — | — | model not built (pending) |
-| output_noise_stretch | at most 1.0 mV (stretch) | 1.50 mV | 1.40 to 1.64 mV | unmet (pending) |
+| output_noise_stretch | at most 1.0 mV (stretch) | 1.51 mV | 1.40 to 1.64 mV | unmet (pending) |
 | frame_to_frame (frames.frame_diff_mv) | at most 1 mV (stretch) | 5.32 mV | 0.19 (ss_cold) to 5.66 mV (ff_hot) | unmet (pending): the first sub-frame after calibration |
 | typical_run (inl.full_signal_v), project row | 0.52 to 0.57 V, tt | 0.534 V low, 0.544 V high | (not a row there: 0.483 V at ss_cold, 0.61 V at ff_hot, with the MIM at +-11 %) | met |
 | range_history (history.range_change_mv), project row | -0.6 to 0.6 mV | 0 mV, plate at least 0.672 V | — | met |

@@ -111,3 +111,7 @@ BENCH --corner C --samples 0`, all on 2026-12-21.
    reach `.control`.
 20. **`signoff sim` runs a bench's mismatch samples** when a row on it has `samples`: the skim
    bench took 50 runs until `--samples 0` was given while designing.
+21. **A typed follower gain in the noise estimate.** The noise bench first scaled the hold
+   kT/C term by 0.85, a round figure below the follower's real gain, which flattered the
+   estimate. Fix: the gain is measured in the same AC run (0.989 to 0.990): hold kT/C 0.21 mV,
+   total 1.51 mV at tt (was 1.50), 1.40 to 1.64 mV over the corners (noise sim, 2026-12-21).
