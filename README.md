@@ -84,10 +84,11 @@ the inl bench's `transfer.txt`.
 
 Bench run times at tt, one ngspice thread each, from the sign-off run's folders (8 cores
 shared by 8 runs, 2026-12-21): skim 160 s, inl 286 s, frames 370 s, power 84 s, inj 50 s,
-history 35 s (alone), noise 12 s, loop 3 s, switches 3 s. The whole `signoff run` (five
-corners side by side, the skim bench for 50 mismatch seeds at ss_cold, five planted faults)
-took 45 min. That was while other runs shared the machine, and with the case-1 fault still on
-the inl bench; the fault now uses the history bench.
+history 35 s (alone), noise 12 s, loop 3 s, switches 3 s. `bash .ci/run` on a clean clone
+with an empty HOME took 27 min 1 s on this 8-core machine (2026-12-21): tables, 18 pytest
+tests, and `signoff run` (five corners side by side, the skim bench for 50 mismatch seeds
+at ss_cold, five planted faults), SIGNOFF OPEN with every failure on `signoff/pending`.
+`make sim` on a clean clone took 4 min 46 s.
 
 ## Layout of the repository
 
