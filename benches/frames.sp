@@ -8,13 +8,13 @@ Lewskim frames bench: frame-to-frame output difference at half well over 8 frame
 * Prints: frame_diff_mv; out_spread_mv (the largest spread of one detector over 8 frames).
 .include $ROOT/benches/lib/timing.spice
 .include $ROOT/benches/lib/phases.spice
-.include $ROOT/benches/lib/detector.spice
 .include $ROOT/benches/lib/cell_env.spice
 
-.param bg = 75n sig = 20n nfr = 8
+.param bg = 75n sig = 20n
 .param t_b = 1u
 .param t_f = {t_b + 4*tsub_lo}
-.param tstop = {t_f + nfr*4*tsub_lo + 6u}
+* 8 frames of 4 sub-frames: the 32 lines Xf0..Xf31 below and the 32 reads in .control
+.param tstop = {t_f + 32*tsub_lo + 6u}
 Vp_tf p_tf 0 {t_f}
 Vph0 ph0 0 PWL(0 {bg*1e6} {t_f} {bg*1e6} {t_f+tr} {(bg+sig)*1e6})
 Vph1 ph1 0 PWL(0 {bg*1e6} {t_f} {bg*1e6} {t_f+tr} {(bg+sig)*1e6})

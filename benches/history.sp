@@ -9,7 +9,6 @@ Lewskim history bench: range history on INT (second review, case 1)
 * integration after the change: above VSS when the precharge works).
 .include $ROOT/benches/lib/timing.spice
 .include $ROOT/benches/lib/phases.spice
-.include $ROOT/benches/lib/detector.spice
 .include $ROOT/benches/lib/cell_env.spice
 
 .param isig = 40n

@@ -11,7 +11,6 @@ Lewskim inj bench: injection efficiency at 50 nA, skimmer off, detector common t
 * Prints: inj_eff_pct (50 nA, high range); inj_eff_low40_pct (40 nA, low range).
 .include $ROOT/benches/lib/timing.spice
 .include $ROOT/benches/lib/phases.spice
-.include $ROOT/benches/lib/detector.spice
 .include $ROOT/benches/lib/cell_env.spice
 
 .param ih = 50n il = 40n

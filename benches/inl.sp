@@ -17,7 +17,6 @@ Lewskim inl bench: integration nonlinearity and full signal, both ranges
 * transfer.txt.
 .include $ROOT/benches/lib/timing.spice
 .include $ROOT/benches/lib/phases.spice
-.include $ROOT/benches/lib/detector.spice
 .include $ROOT/benches/lib/cell_env.spice
 
 .param bg_lo = 100n step_lo = 5n

@@ -7,16 +7,13 @@ Lewskim loop bench: SBDI loop gain and phase margin at the lowest background of 
 * current 50 nA (low range) and 0.5 uA (high range); DETCOM through 1 kohm.
 * gbw_hz: unity-gain frequency of the OTA's own gain with its load, v(a)/(v(dsense)-v(d0)).
 * Prints: pm_deg x2, loop_fu_hz x2, gbw_hz x2, otao_v x2.
-.include $ROOT/benches/lib/detector.spice
-.param iph = 50n rng = 0 vrst = 1.2 vgp = 0.75
+.include $ROOT/benches/lib/common.spice
+.param iph = 50n rng = 0
 Vdd VDD 0 {vdd}
 Vrst VRST 0 {vrst}
 Vdump VDUMP 0 {vrst}
-Vgpark VGPARK 0 {vgp}
-Iref 0 IBIAS 1u
-Vref vrefn 0 0.35
-Rcom vrefn DETCOM 1k
-Esense DSENSE 0 DETCOM 0 1
+Vgpark VGPARK 0 {rng ? vgp_hi : vgp_lo}
+Iref 0 IBIAS {iref}
 Vsel0 SEL0 0 {vdd}
 Vsel1 SEL1 0 0
 Vsel2 SEL2 0 0
@@ -28,10 +25,6 @@ Vph0 ph0 0 {iph*1e6}
 Vph1 ph1 0 {iph*1e6}
 Vph2 ph2 0 {iph*1e6}
 Vph3 ph3 0 {iph*1e6}
-Xdet0 D0 DETCOM ph0 detector
-Xdet1 D1 DETCOM ph1 detector
-Xdet2 D2 DETCOM ph2 detector
-Xdet3 D3 DETCOM ph3 detector
 Xbias IBIAS VBP VCP VCN VCS VDD 0 bias
 Xota DSENSE INN OTAA VBP VCP VCN VDD 0 ota
 Vprobe OTAB OTAA DC 0 AC 1
@@ -46,7 +39,6 @@ while r < 2
   if r = 1
     alterparam iph = 0.5u
     alterparam rng = 1
-    alterparam vgp = 0.84
     reset
   end
   op

@@ -15,33 +15,27 @@ Lewskim noise bench: output noise estimate, low range, 100 nA background
 *   D  INT's capacitance (low range) and HOLD's, by AC in the same run: Cint weights A.
 * Prints: out_noise_mv; and each term: input_path_mv, follower_mv, memorized_mv,
 * memory_channel_mv, reset_ktc_mv, hold_ktc_mv.
-.include $ROOT/benches/lib/detector.spice
+.include $ROOT/benches/lib/timing.spice
+.include $ROOT/benches/lib/common.spice
 .param dnoise = 0
-.param tint_n = 12u tframe_n = 500.8u
-.param vint_n = 0.9 vhold_n = 0.9 ical_n = 1u
+.param ibg_n = 100n step_n = 5n
+.param vint_n = 0.9 vhold_n = 0.9
 Vdd VDD 0 {vdd}
-Iref 0 IBIAS 1u
+Iref 0 IBIAS {iref}
 Xbias IBIAS VBP VCP VCN VCS VDD 0 bias
 Btemp ptemp 0 V = temper
-* ---- A: input path ----
-Vrst VRST 0 1.2
-Vgpark VGPARK 0 0.75
-Vref vrefn 0 0.35
-Rcom vrefn DETCOM 1k
-Esense DSENSE 0 DETCOM 0 1
+* ---- A: input path (detector 0 at 100 nA plus the smallest step, the others at 100 nA) ----
+Vrst VRST 0 {vrst}
+Vgpark VGPARK 0 {vgp_lo}
 Vsel0 SEL0 0 {vdd}
 Vsel1 SEL1 0 0
 Vsel2 SEL2 0 0
 Vsel3 SEL3 0 0
 Vsteer STEER 0 {vdd}
-Vph0 ph0 0 DC 0.105 AC 1
-Vph1 ph1 0 0.1
-Vph2 ph2 0 0.1
-Vph3 ph3 0 0.1
-Xdet0 D0 DETCOM ph0 detector
-Xdet1 D1 DETCOM ph1 detector
-Xdet2 D2 DETCOM ph2 detector
-Xdet3 D3 DETCOM ph3 detector
+Vph0 ph0 0 DC {(ibg_n+step_n)*1e6} AC 1
+Vph1 ph1 0 {ibg_n*1e6}
+Vph2 ph2 0 {ibg_n*1e6}
+Vph3 ph3 0 {ibg_n*1e6}
 Xota DSENSE INN OTAO VBP VCP VCN VDD 0 ota
 Xsbdi D0 D1 D2 D3 INN OTAO INTA SKB VGPARK VRST SEL0 SEL1 SEL2 SEL3 STEER VDD 0 sbdi
 Rskb SKB 0 1e12 noisy=0
@@ -51,8 +45,8 @@ Hin nina 0 Vint 1
 Vhold HOLDB 0 DC {vhold_n} AC 1
 Vrsel RSELB 0 {vdd}
 Xsf HOLDB OUTB RSELB VDD 0 follower
-Icol OUTB 0 1u
-Ccol OUTB 0 2p
+Icol OUTB 0 {icol}
+Ccol OUTB 0 {ccol}
 * ---- C: skimmer in memorize ----
 Vddsk VDDSK 0 {vdd}
 Vcal CALC 0 {vdd}
@@ -60,13 +54,12 @@ Vphi1 PHI1C 0 {vdd}
 Vphi2 PHI2C 0 {vdd}
 Vskim SKIMC 0 0
 Vrng RNGC 0 0
-Ical 0 ICALC DC {ical_n} AC 1
+Ical 0 ICALC DC {10*ibg_n} AC 1
 Xskim ICALC SKOC SKBC CALC PHI1C PHI2C SKIMC RNGC VCS VDDSK VDD 0 skimmer
-Vskb SKBC 0 0.35
-Vp_t p_t 0 {tint_n}
+Vskb SKBC 0 {vref}
 * ---- D: capacitances, by AC: INT (low range, RST open, SH tracking, sbdi drains on VDUMP)
 * and HOLD (SH open); a 1e12 ohm leg gives each floating node its DC level
-Vdd_d D0D 0 0.35
+Vdd_d D0D 0 {vref}
 Votao_d OTAOD 0 0.8
 Vsel_d SELD 0 0
 Vrng_d RNGD 0 0
@@ -85,16 +78,17 @@ Xsh_e LEVD HOLDE SHOFF VDD 0 sample_hold
 Xsf_e HOLDE OUTE RSELB VDD 0 follower
 Rhold_e HOLDE LEVD 1e12 noisy=0
 Ihold_e 0 HOLDE DC 0 AC 1
-Icol_d OUTD 0 1u
-Icol_e OUTE 0 1u
-Vp_f p_f 0 {tframe_n}
-Vp_i p_i 0 {ical_n}
+Icol_d OUTD 0 {icol}
+Icol_e OUTE 0 {icol}
+Vp_i p_i 0 {10*ibg_n}
 
 .control
 op
 set tc = $&v(ptemp)
-set tw = $&v(p_t)
-set ff = $&v(p_f)
+* integration window and frame time from benches/lib/timing.spice (low range: 4 sub-frames)
+set tw = $&v(p_tint)
+let tfr = 4*v(p_tsub_lo)
+set ff = $&tfr
 set ic = $&v(p_i)
 set g1 = $&v(xskim.memg)
 let vsgm = v(vdd) - v(xskim.memg)
@@ -109,10 +103,11 @@ set ci = $&cint
 set chd = $&chold
 set gsfs = $&gsf
 * memory gm from a 1 % step of ICAL (the memory carries ICAL/10)
-alter ical dc = 1.01e-6
+let ic1 = 1.01*$ic
+alter ical dc = $&ic1
 op
 set g2 = $&v(xskim.memg)
-alter ical dc = 1e-6
+alter ical dc = $ic
 let kt = 1.380649e-23*($tc + 273.15)
 let gm = abs(0.01*$ic/10/($g2 - $g1))
 set kts = $&kt

@@ -7,7 +7,6 @@ Lewskim power bench: supply power averaged over a frame, tt
 * Prints: power_uw; idd_ua (average VDD current without the column load).
 .include $ROOT/benches/lib/timing.spice
 .include $ROOT/benches/lib/phases.spice
-.include $ROOT/benches/lib/detector.spice
 .include $ROOT/benches/lib/cell_env.spice
 
 .param bg = 75n sig = 20n
@@ -30,15 +29,15 @@ Xf3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={
 
 .tran 20n {tstop}
 .control
-save i(vdd) v(vdd) p_tf p_tsub_lo
+save i(vdd) v(vdd) p_tf p_tsub_lo p_icol p_iref
 run
 let ta = v(p_tf)[0]
 let tb = ta + 4*v(p_tsub_lo)[0]
 meas tran idd avg i(vdd) from=$&ta to=$&tb
 meas tran vddv avg v(vdd) from=$&ta to=$&tb
 * ngspice reads a supply's delivered current as negative
-let iddn = -idd - 1u
-let p = 1e6*(vddv*iddn + vddv*1u)
+let iddn = -idd - v(p_icol)[0]
+let p = 1e6*(vddv*iddn + vddv*v(p_iref)[0])
 let iua = 1e6*iddn
 echo "power_uw = $&p"
 echo "idd_ua = $&iua"

@@ -16,7 +16,6 @@ Lewskim skim bench: skimming error at the reset level, both ranges' extremes
 * drain difference, R5); dk_settle_uv x2 (R3).
 .include $ROOT/benches/lib/timing.spice
 .include $ROOT/benches/lib/phases.spice
-.include $ROOT/benches/lib/detector.spice
 .include $ROOT/benches/lib/cell_env.spice
 
 .param bg_l0 = 75n  bg_l1 = 100n bg_l2 = 50n  bg_l3 = 60n

@@ -115,3 +115,12 @@ BENCH --corner C --samples 0`, all on 2026-12-21.
    kT/C term by 0.85, a round figure below the follower's real gain, which flattered the
    estimate. Fix: the gain is measured in the same AC run (0.989 to 0.990): hold kT/C 0.21 mV,
    total 1.51 mV at tt (was 1.50), 1.40 to 1.64 mV over the corners (noise sim, 2026-12-21).
+22. **Bench levels written three times, and typed numbers in two decks.** At review, the
+   detector common, the four detectors and the bench levels (VRST, VGPARK, the bias reference,
+   the column load) stood in cell_env, loop and noise alike. The noise deck also typed Tint
+   and the frame time, and the power deck typed the column load and IBIAS. Fix: one
+   `benches/lib/common.spice`, which all three include; noise reads Tint and the frame time
+   from `timing.spice`, and power reads the column load and the reference from the run.
+   loop, noise, power, inj, history, skim and inl give the same figures at tt as before
+   (sims, 2026-12-21). Also checked at review: the noise deck's `dnoise=0` does take the
+   detector's shunt out (input path 1.227 mV; 1.702 mV with the shunt noisy).
