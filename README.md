@@ -85,7 +85,7 @@ the inl bench's `transfer.txt`.
 Bench run times at tt, one ngspice thread each, from the sign-off run's folders (8 cores
 shared by 8 runs, 2026-12-21): skim 160 s, inl 286 s, frames 370 s, power 84 s, inj 50 s,
 history 35 s (alone), noise 12 s, loop 3 s, switches 3 s. `bash .ci/run` on a clean clone
-with an empty HOME took 27 min 1 s on this 8-core machine (2026-12-21): tables, 18 pytest
+with an empty HOME took 24 min 27 s on this 8-core machine (2026-12-21, after the bench-library mend; 27 min 1 s before it): tables, 18 pytest
 tests, and `signoff run` (five corners side by side, the skim bench for 50 mismatch seeds
 at ss_cold, five planted faults), SIGNOFF OPEN with every failure on `signoff/pending`.
 `make sim` on a clean clone took 4 min 46 s.
@@ -94,8 +94,9 @@ at ss_cold, five planted faults), SIGNOFF OPEN with every failure on `signoff/pe
 
 - `cells/` the blocks (SPICE subcircuits with the reason for each size beside the device).
 - `benches/` the sign-off decks (`skim`, `inl`, `inj`, `loop`, `noise`, `power`, `frames`,
-  `history`, `switches`); `benches/lib/` the timing parameters, phase generator, detector model and bench
-  environment; `benches/blocks/` block-level design benches, run with `tools/blocksim`.
+  `history`, `switches`); `benches/lib/` the timing parameters, phase generator, detector model, the
+  detector common with the bench levels (`common.spice`, used by every deck with detectors) and the cell's
+  bench environment; `benches/blocks/` block-level design benches, run with `tools/blocksim`.
 - `tools/gmid.py` gm/ID and delay tables from ngspice sweeps (`make tables`, into
   `build/gmid/`); `tools/skim_error.py` the skimming error from the skim bench's waveforms;
   `tools/blocksim` one block deck at one corner; `tools/plot_transfer.py` the transfer plot.
