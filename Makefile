@@ -1,28 +1,48 @@
-# Lewskim: background-skimming readout unit cell, SKY130, 1.8 V.
 # signoff (on PATH) is the project's sign-off; only SIGNOFF PASS is signed off.
-PY ?= python3
 CONFIG := signoff/lewskim.toml
 SIMDIR := build/signoff/lewskim.sim.inl/spec/inl/tt
+VENV := build/venv
+# the interpreter that makes the venv, never the venv's own
+BASE_PYTHON := $(shell python3 -c 'import sys; print(sys.executable if sys.prefix == sys.base_prefix else sys.base_prefix + "/bin/python3")')
 
-.PHONY: sim test tables pytest signoff clean
+# the venv comes first on PATH, so signoff's post commands (python3) run in it too
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PY ?= python3
+GMID_JOBS ?= 4
 
-# Typical whole-cell transfer, both ranges, at tt: the inl bench and a PNG of OUT against signal.
-sim:
+.PHONY: venv sim test tables pytest signoff crossings clean
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(BASE_PYTHON) -m venv --clear $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# typical whole-cell transfer of both ranges at tt, and its plot
+sim: venv
 	signoff sim $(CONFIG) inl --corner tt
-	$(PY) tools/plot_transfer.py $(SIMDIR)/transfer.txt doc/transfer_tt.png \
-	  --title "Lewskim transfer, schematic, tt (make sim: signoff sim inl --corner tt, $$(date +%F))"
+	$(PY) tools/plot_transfer.py $(SIMDIR)/transfer.txt doc/transfer_tt.png
 
-# The gm/ID and delay tables the block sizes come from (build/gmid/, not committed).
-tables:
-	$(PY) tools/gmid.py build --jobs 4
+# gm/ID tables into build/gmid (not committed), GMID_JOBS ngspice runs at once
+tables: venv
+	$(PY) tools/gmid.py build --jobs $(GMID_JOBS)
 
-pytest:
+pytest: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
-signoff:
+signoff: venv
 	signoff run $(CONFIG)
 
 test: tables pytest signoff
 
 clean:
 	rm -rf build
+
+# the shortest whole-cell runs at the crossings of the specification's ranges, outside CI
+CROSSINGS := ff_hot_low ff_hot_low_rchigh ss_cold_rclow ff_hot_rchigh
+CROSS_BENCHES := skim dark inl inj loop noise park recovery history switches
+crossings: venv
+	@for c in $(CROSSINGS); do for b in $(CROSS_BENCHES); do \
+	  signoff sim benches/crossings.toml $$b --corner $$c --out build/crossings/$$b.$$c | grep -v '^Not a sign-off'; \
+	done; done

@@ -8,11 +8,18 @@ For each device type, corner and channel length, one DC sweep of |VGS| at |VDS| 
     gm      = dID/dVGS                                (numerical, from the ID sweep)
     gm/ID, ID/W, gm/gds, fT = gm / (2 pi Cgg), VT     (gds, Cgg and VT from the model)
 
+The kit's longest model bin ends at L = 20.2 um, so a longer length is swept as equal
+devices in series (24 um as two of 12 um), the way the cells draw it. Its gds is then
+the numerical dID/dVDS over VDS +- 10 mV, Cgg the sum over the stack and VT that of the
+device at the source.
+
 Usage:
     gmid.py build [--out build/gmid] [--devices ...] [--corners ...] [--jobs N]
     gmid.py lookup DEVICE --l L --gmid G [--corner tt] [--tables build/gmid]
 
-The tables (CSV, one file a device and corner) go to build/ and are not committed.
+A look-up takes a length of the table exactly and a gm/ID inside its range, and is an
+error otherwise. The tables (CSV, one file a device and corner) go to build/ and are not
+committed.
 """
 from __future__ import annotations
 
@@ -27,7 +34,7 @@ from pathlib import Path
 
 import numpy as np
 
-# The specification's corners (signoff/lewskim.limits.toml): kit section and temperature.
+# the specification's corners (signoff/lewskim.limits.toml), kit section and temperature
 CORNERS = {
     "tt": ("tt", 27.0),
     "ss_cold": ("ss", -40.0),
@@ -36,23 +43,40 @@ CORNERS = {
     "fs_cold": ("fs", -40.0),
 }
 
-# Device types of the cell; the lvt devices have no model below L = 0.35 um.
+# every length that cells/*.spice uses (tests/test_gmid.py checks it) and a ladder to 24 um.
+# pfet_01v8_lvt has no model below L = 0.35 um.
 DEVICES = {
-    "nfet_01v8": ("n", [0.15, 0.3, 0.5, 1.0, 2.0, 4.0, 8.0, 16.0]),
-    "nfet_01v8_lvt": ("n", [0.35, 0.5, 1.0, 2.0, 4.0, 8.0]),
-    "pfet_01v8": ("p", [0.15, 0.3, 0.5, 1.0, 2.0, 4.0, 8.0]),
-    "pfet_01v8_lvt": ("p", [0.35, 0.5, 1.0, 2.0, 4.0, 8.0]),
+    "nfet_01v8": ("n", [0.15, 0.3, 0.5, 1.0, 2.0, 2.1, 4.0, 4.2, 5.0, 5.25, 6.0, 6.3, 8.0, 9.0, 10.0,
+                        12.0, 16.0, 18.48, 20.0, 24.0]),
+    "nfet_01v8_lvt": ("n", [0.15, 0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 12.0, 16.0, 20.0, 24.0]),
+    "pfet_01v8": ("p", [0.15, 0.3, 0.5, 1.0, 1.5, 2.0, 3.0, 4.0, 8.0, 12.0, 16.0, 20.0, 24.0]),
+    "pfet_01v8_lvt": ("p", [0.35, 0.5, 1.0, 2.0, 4.0, 8.0, 12.0, 15.0, 16.0, 20.0, 24.0]),
 }
 
+# the kit's longest bin ends at 20.2 um, so longer devices are stacks
+SEGMENT_MAX_UM = 20.0
 W_UM = 10.0
 VDS = 0.9
 VGS_STEP = 0.01
 VGS_MAX = 1.8
+VDS_STEP = 0.01
 COLUMNS = ["l_um", "vgs", "id", "gm", "gm_id", "id_w", "gds", "gm_gds", "cgg", "ft", "vth"]
 
 
 class WaveformError(ValueError):
     """A sweep file that is missing, empty, short or not numbers."""
+
+
+class OutsideTable(ValueError):
+    """A look-up at a length or a gm/ID that the table does not hold."""
+
+
+def segments(l_um: float) -> tuple[int, float]:
+    """Series devices and the length of each for a channel length of l_um."""
+    if not l_um > 0:
+        raise ValueError(f"length {l_um} um is not positive")
+    count = max(1, math.ceil(l_um / SEGMENT_MAX_UM - 1e-9))
+    return count, l_um / count
 
 
 def drain_current(i_vd: np.ndarray, polarity: str) -> np.ndarray:
@@ -118,8 +142,34 @@ def table_rows(l_um, vgs, i_vd, polarity, gds, cgg, vth, w_um=W_UM):
     return rows
 
 
-def deck(device: str, corner: str, lengths: list[float], pdk_root: str) -> str:
-    """One sweep deck: an instance a length, each on its own drain source, sharing the gate."""
+def length_block(k: int, l_um: float, model: str, sign: int) -> tuple[list[str], list[str]]:
+    """Instances, drain sources and saved vectors of one length, on the shared gate g.
+
+    A single device saves I(Vd), gds, Cgg and VT. A stack saves I(Vd), I(Vd) at VDS +- VDS_STEP
+    (twin stacks), then Cgg of each device and VT of the device at the source.
+    """
+    count, part = segments(l_um)
+
+    def probe(instance, quantity):
+        return f"@m.{instance}.m{model}[{quantity}]"
+
+    if count == 1:
+        lines = [f"XM{k} d{k} g 0 0 {model} W={W_UM} L={l_um:g} nf=1", f"Vd{k} d{k} 0 {sign * VDS}"]
+        return lines, [f"i(vd{k})"] + [probe(f"xm{k}", q) for q in ("gds", "cgg", "vth")]
+    lines = []
+    for tag, vds in (("", VDS), ("p", VDS + VDS_STEP), ("m", VDS - VDS_STEP)):
+        nodes = ["0"] + [f"n{k}{tag}_{j}" for j in range(1, count)] + [f"d{k}{tag}"]
+        for j in range(count):
+            lines.append(f"XM{k}{tag}s{j} {nodes[j + 1]} g {nodes[j]} 0 {model} W={W_UM} L={part:g} nf=1")
+        lines.append(f"Vd{k}{tag} d{k}{tag} 0 {sign * vds:g}")
+    saves = [f"i(vd{k})", f"i(vd{k}p)", f"i(vd{k}m)"]
+    saves += [probe(f"xm{k}s{j}", "cgg") for j in range(count)]
+    saves.append(probe(f"xm{k}s0", "vth"))
+    return lines, saves
+
+
+def deck(device: str, corner: str, lengths: list[float], pdk_root: str) -> tuple[str, list[list[str]]]:
+    """One sweep deck, every length on its own drain source and all on one gate, and its saved vectors by length."""
     polarity, _ = DEVICES[device]
     section, temp = CORNERS[corner]
     sign = 1 if polarity == "n" else -1
@@ -128,25 +178,25 @@ def deck(device: str, corner: str, lengths: list[float], pdk_root: str) -> str:
         f"gm/ID sweep of {device} at {corner}",
         f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice {section}",
         f".temp {temp}",
-        f"Vg g 0 0",
+        "Vg g 0 0",
     ]
     saves = []
     for k, l_um in enumerate(lengths):
-        lines.append(f"XM{k} d{k} g 0 0 {model} W={W_UM} L={l_um} nf=1")
-        lines.append(f"Vd{k} d{k} 0 {sign * VDS}")
-        inner = f"@m.xm{k}.m{model}"
-        saves += [f"i(vd{k})", f"{inner}[gds]", f"{inner}[cgg]", f"{inner}[vth]"]
+        block, names = length_block(k, l_um, model, sign)
+        lines += block
+        saves.append(names)
+    flat = [name for names in saves for name in names]
     lines += [
         ".control",
-        "save " + " ".join(saves),
+        "save " + " ".join(flat),
         f"dc Vg 0 {sign * VGS_MAX} {sign * VGS_STEP}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata sweep.dat " + " ".join(saves),
+        "wrdata sweep.dat " + " ".join(flat),
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", saves
 
 
 def run_sweep(device: str, corner: str, out: Path, pdk_root: str) -> Path:
@@ -154,16 +204,26 @@ def run_sweep(device: str, corner: str, out: Path, pdk_root: str) -> Path:
     work = out / "sweeps" / f"{device}_{corner}"
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (work / "sweep.sp").write_text(deck(device, corner, lengths, pdk_root))
+    text, saves = deck(device, corner, lengths, pdk_root)
+    (work / "sweep.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=work, capture_output=True, text=True)
     (work / "sweep.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise RuntimeError(f"ngspice failed on {device} at {corner}: see {work / 'sweep.log'}")
-    data = read_sweep(work / "sweep.dat", 4 * len(lengths))
+    data = read_sweep(work / "sweep.dat", sum(len(names) for names in saves))
     vgs = np.abs(data[:, 0])
     rows = []
-    for k, l_um in enumerate(lengths):
-        i_vd, gds, cgg, vth = (data[:, 1 + 4 * k + j] for j in range(4))
+    column = 1
+    for l_um, names in zip(lengths, saves):
+        block = data[:, column:column + len(names)].T
+        column += len(names)
+        if len(names) == 4:
+            i_vd, gds, cgg, vth = block
+        else:
+            i_vd = block[0]
+            gds = (drain_current(block[1], polarity) - drain_current(block[2], polarity)) / (2 * VDS_STEP)
+            cgg = block[3:-1].sum(axis=0)
+            vth = block[-1]
         rows += table_rows(l_um, vgs, i_vd, polarity, gds, cgg, vth)
     table = out / f"{device}_{corner}.csv"
     with open(table, "w", newline="") as stream:
@@ -181,18 +241,21 @@ def load(tables: Path, device: str, corner: str) -> np.ndarray:
 
 
 def lookup(table: np.ndarray, l_um: float, gmid: float) -> dict:
-    """The bias point at length l_um (nearest in the table) where gm/ID equals gmid, above the weak-inversion peak."""
+    """The bias point at length l_um, a length of the table, where gm/ID equals gmid, above the weak-inversion peak."""
     lengths = np.unique(table["l_um"])
-    l_near = lengths[np.argmin(np.abs(lengths - l_um))]
-    part = table[table["l_um"] == l_near]
+    match = lengths[np.isclose(lengths, l_um, rtol=1e-6, atol=0.0)]
+    if match.size != 1:
+        listed = ", ".join(f"{x:g}" for x in lengths)
+        raise OutsideTable(f"L = {l_um:g} um is not a length of the table ({listed} um): add it to DEVICES and rebuild")
+    part = table[table["l_um"] == match[0]]
     part = part[np.argsort(part["vgs"])]
     peak = int(np.nanargmax(part["gm_id"]))
     falling = part[peak:]
     g = falling["gm_id"]
     if not g[-1] <= gmid <= g[0]:
-        raise ValueError(f"gm/ID {gmid} is outside {g[-1]:.2f} to {g[0]:.2f} at L = {l_near} um")
-    # gm/ID falls with VGS on this side of the peak: interpolate on the reversed arrays.
-    point = {"l_um": float(l_near), "gm_id": gmid}
+        raise OutsideTable(f"gm/ID {gmid} is outside {g[-1]:.2f} to {g[0]:.2f} at L = {match[0]:g} um")
+    # gm/ID falls with VGS past the peak, so interpolate on the reversed arrays
+    point = {"l_um": float(match[0]), "gm_id": gmid}
     for name in ["vgs", "id_w", "gm_gds", "ft", "vth", "cgg"]:
         point[name] = float(np.interp(gmid, g[::-1], falling[name][::-1]))
     point["cgg_per_um"] = point.pop("cgg") / W_UM
@@ -229,7 +292,11 @@ def main(argv=None) -> int:
             print(table)
         return 0
 
-    point = lookup(load(Path(args.tables), args.device, args.corner), args.l, args.gmid)
+    try:
+        point = lookup(load(Path(args.tables), args.device, args.corner), args.l, args.gmid)
+    except (OutsideTable, FileNotFoundError) as error:
+        print(f"gmid: {error}", file=sys.stderr)
+        return 1
     print(f"{args.device} at {args.corner}, L = {point['l_um']} um, gm/ID = {point['gm_id']:.2f} /V:")
     print(f"  VGS = {point['vgs']:.3f} V, ID/W = {point['id_w'] * 1e9:.3f} nA/um, gm/gds = {point['gm_gds']:.1f}, "
           f"fT = {point['ft'] / 1e6:.3g} MHz, VT = {point['vth']:.3f} V, Cgg/W = {point['cgg_per_um'] * 1e15:.2f} fF/um")

@@ -14,13 +14,17 @@ skimming sub-frame of the same detector.
 Inputs:
     --wave   the bench's waveform (wrdata, wr_singlescale, wr_vecnames): time, i(vddsk),
              i(vdet0)..i(vdet3)
-    --cases  one line a case: NAME DETECTOR BG_FROM BG_TO SKIM_FROM SKIM_TO [figure]
-             'figure' marks a case printed as skim_error_pct
-Prints `name = number` lines: skim_error_pct for each marked case, skim_worst_pct (the
-signed error of largest magnitude over the marked cases, or over all where none is
-marked), and per case its error and currents.
+    --cases  one line a case: NAME DETECTOR BG_FROM BG_TO SKIM_FROM SKIM_TO [figure] [steady=OTHER]
+             'figure' marks a case printed as skim_error_pct; 'steady=OTHER' names a case of
+             the same file to compare it with
+Prints `name = number` lines: skim_error_pct for each marked case, first_minus_steady_pct
+(this case's error minus OTHER's, in points of Ibg) for each case with steady=OTHER,
+skim_worst_pct (the signed error of largest magnitude over the marked cases, or over all
+where none is marked; of two errors of equal magnitude and opposite sign, the positive
+one, whatever the order of the cases), and per case its error and currents.
 Relative paths are taken in --dir (default $SIGNOFF_DIR, the bench's run folder).
-Exits non-zero, printing nothing under those names, on a missing or garbled waveform.
+Exits non-zero, printing nothing under those names, on a missing or garbled waveform or
+case list, and where OTHER is not a case of the file.
 """
 from __future__ import annotations
 
@@ -86,23 +90,39 @@ def skim_error_pct(i_skim: float, i_bg: float) -> float:
 
 
 def read_cases(path: Path) -> list[tuple]:
+    """(name, detector, bg_from, bg_to, skim_from, skim_to, figure, steady) for each case line."""
     path = Path(path)
     if not path.is_file():
         raise WaveformError(f"no case list {path}")
+    usage = "expected NAME DETECTOR BG_FROM BG_TO SKIM_FROM SKIM_TO [figure] [steady=OTHER]"
     cases = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words or words[0].startswith("#"):
             continue
-        if len(words) not in (6, 7) or (len(words) == 7 and words[6] != "figure"):
-            raise WaveformError(f"{path}:{number}: expected NAME DETECTOR BG_FROM BG_TO SKIM_FROM SKIM_TO [figure]")
+        if len(words) < 6:
+            raise WaveformError(f"{path}:{number}: {usage}")
+        extra = words[6:]
+        steady = None
+        if extra and extra[-1].startswith("steady="):
+            steady = extra.pop()[len("steady="):]
+            if not steady:
+                raise WaveformError(f"{path}:{number}: steady= names no case")
+        if extra not in ([], ["figure"]):
+            raise WaveformError(f"{path}:{number}: {usage}")
         try:
             cases.append((words[0], int(words[1]), float(words[2]), float(words[3]),
-                          float(words[4]), float(words[5]), len(words) == 7))
+                          float(words[4]), float(words[5]), extra == ["figure"], steady))
         except ValueError:
             raise WaveformError(f"{path}:{number}: a number is garbled") from None
     if not cases:
         raise WaveformError(f"{path} lists no case")
+    names = [case[0] for case in cases]
+    for case in cases:
+        if names.count(case[0]) > 1:
+            raise WaveformError(f"{path}: case {case[0]} is listed twice")
+        if case[7] is not None and (case[7] not in names or case[7] == case[0]):
+            raise WaveformError(f"{path}: case {case[0]}: steady={case[7]} is not another case of the file")
     return cases
 
 
@@ -110,7 +130,7 @@ def measure(wave: dict, cases) -> list[dict]:
     if "i(vddsk)" not in wave:
         raise WaveformError("the waveform has no i(vddsk)")
     results = []
-    for name, det, bg_from, bg_to, sk_from, sk_to, figure in cases:
+    for name, det, bg_from, bg_to, sk_from, sk_to, figure, steady in cases:
         column = f"i(vdet{det})"
         if column not in wave:
             raise WaveformError(f"the waveform has no {column}")
@@ -118,9 +138,18 @@ def measure(wave: dict, cases) -> list[dict]:
             raise WaveformError(f"case {name}: the background window must come before the skim window")
         i_bg = window_mean(wave["time"], wave[column], bg_from, bg_to)
         i_skim = window_mean(wave["time"], skimmed_current(wave["i(vddsk)"]), sk_from, sk_to)
-        results.append({"name": name, "figure": figure, "ibg": i_bg, "iskim": i_skim,
+        results.append({"name": name, "figure": figure, "steady": steady, "ibg": i_bg, "iskim": i_skim,
                         "error": skim_error_pct(i_skim, i_bg)})
+    errors = {r["name"]: r["error"] for r in results}
+    for r in results:
+        if r["steady"] is not None:
+            r["minus_steady"] = r["error"] - errors[r["steady"]]
     return results
+
+
+def worst_case(results: list[dict]) -> dict:
+    """The result of largest error magnitude; of two of equal magnitude, the positive one."""
+    return max(results, key=lambda r: (abs(r["error"]), r["error"] > 0))
 
 
 def main(argv=None) -> int:
@@ -143,8 +172,11 @@ def main(argv=None) -> int:
     for r in results:
         if r["figure"]:
             print(f"skim_error_pct = {r['error']:.4f}")
-    marked = [r for r in results if r["figure"]] or results
-    worst = max(marked, key=lambda r: abs(r["error"]))
+    for r in results:
+        if r["steady"] is not None:
+            print(f"skim_{r['name']}_minus_steady_pct = {r['minus_steady']:.4f}")
+            print(f"first_minus_steady_pct = {r['minus_steady']:.4f}")
+    worst = worst_case([r for r in results if r["figure"]] or results)
     print(f"skim_worst_pct = {worst['error']:.4f}")
     return 0
 
