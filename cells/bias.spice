@@ -1,55 +1,125 @@
-* bias -- Lewskim bias generator: OTA tail, OTA cascode gates, skimmer cascode gate.
-* Ports: IBIAS VBP VCP VCN VCS VDD VSS
-*   IBIAS  reference input: 1 uA pushed INTO this pin by the bench (Iref 0 IBIAS 1u)
-*   VBP    OTA tail gate (pfet_01v8 diode, 0.2 uA; tail is 200/2 against 7/2)
-*   VCP    OTA PMOS cascode gate, 0.063 (fs_cold) to 0.084 V (sf_hot), tap of the reference stack
-*   VCN    OTA NMOS cascode gate and gate of the OTA's triode degeneration (= IBIAS node),
-*          0.855 (sf_hot) to 0.921 V (fs_cold)
-*   VCS    skimmer PMOS cascode gate, VDD - 0.96 V at tt (pfet_01v8_lvt diode, 0.1 uA)
-* Sized for VDD 1.62 to 1.98 V, -40 to 85 C, sky130A corners tt ss ff sf fs.
-* Current: 1 uA (IBIAS) + 0.2 uA (VBP) + 0.1 uA (VCS): 1.280 uA at tt (2.30 uW), 1.252 ss_cold,
-* 1.303 ff_hot, 1.294 sf_hot, 1.261 fs_cold (ota_ac bench, from a transient); budget 1.5 uA.
-*
-* Reference stack (all gates at VCN): IBIAS -> MA (saturated, replica of OTA cascode M6 at the
-* same current density) -> X -> MB1 -> VCP -> MB2 -> VSS (both triode). VCN = VGS(MA) + X, so
-* the OTA's mirror node N2 sits at about X (0.225 V cold to 0.281 V hot): X rises with the
-* same triode devices (gate VCN) that degenerate the OTA mirror, keeping M7/M8 0.14-0.17 V above
-* their degeneration. VCP is the MB1/MB2 tap: the input common mode (DSENSE, 0.35 V) is
-* VSS-referenced and pair and cascode are the same device type, so a VSS-referenced VCP keeps
-* the pair's VSD at 0.175-0.20 V at every corner.
-* Copies 2 and 3 repeat the stack scaled 1/5 and 1/10 (W at the 0.42 um minimum, L scaled,
-* each L at most 20 um per device, so long legs are split in series).
-.subckt bias IBIAS VBP VCP VCN VCS VDD VSS
-* VCN is the reference diode's gate node; zero-volt tie so both names exist as ports
-VTIE IBIAS VCN 0
-* MA: W/L 2 at 1 uA = OTA cascode W/L 5 at 2.5 uA (same density, VGS matches M5/M6)
-XMA   IBIAS VCN X    VSS sky130_fd_pr__nfet_01v8 W=12 L=6
-* MB1+MB2: triode, total L 11 at W 1 -> X = 0.225 (cold) to 0.281 V (hot); 6:5 split sets VCP
-XMB1  X     VCN VCP  VSS sky130_fd_pr__nfet_01v8 W=1 L=6
-XMB2  VCP   VCN VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=5
-* copy 2: 0.2 uA into the VBP diode (MA W/5; MB legs W 0.42, L x2.1 as two series devices)
-XMA2  VBP   VCN X2   VSS sky130_fd_pr__nfet_01v8 W=2.4 L=6
-XMB2A X2    VCN X2B  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6.3
-XMB2B X2B   VCN Y2   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6.3
-XMB2C Y2    VCN Y2B  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5.25
-XMB2D Y2B   VCN VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5.25
-* VBP diode: tail replica, same L as the tail (2 um); W 7 vs 200 sets the tail to 4.86 uA at tt
-* (4.24 uA at ss_cold, where the tail has only 0.15 V of VSD; 5.30 uA at ff_hot)
-XMPB  VBP   VBP VDD  VDD sky130_fd_pr__pfet_01v8 W=7 L=2
-* copy 3: 0.1 uA into the VCS diode (MA W/L 0.2; MB legs W 0.42, L x4.2 as four series devices)
-XMA3  VCS   VCN X3   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.1
-XMB3A X3    VCN X3B  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6.3
-XMB3B X3B   VCN X3C  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6.3
-XMB3C X3C   VCN X3D  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6.3
-XMB3D X3D   VCN Y3   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6.3
-XMB3E Y3    VCN Y3B  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5.25
-XMB3F Y3B   VCN Y3C  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5.25
-XMB3G Y3C   VCN Y3D  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5.25
-XMB3H Y3D   VCN VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5.25
-* VCS diode: pfet_01v8_lvt, W/L 0.42/24 as two series L = 12 legs (the model bins stop at L 20),
-* 0.1 uA in strong inversion. The skimmer's window for VDD - VCS (skimmer_memory.sp, every
-* corner) is 0.8 to 1.1 V wide open; L 24 centres it: VSG about 0.96 V at tt, tracking the
-* skimmer's own pfet_01v8_lvt threshold over corners. Retune here: L sets VSG (L 12 gave 0.80 V).
-XMCS1 VCS   VCS NCS  VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12
-XMCS2 NCS   VCS VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=12
+.subckt bias IBIAS VBP VCP VCN VCS VCM VPRE VDD VSS
+
+* reference stack, every gate on the IBIAS diode
+* MA is a replica of the ota's nmos cascode at its density, so VCN - X is its VGS
+XMA   IBIAS IBIAS X    VSS sky130_fd_pr__nfet_01v8 W=12 L=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* MB1 and MB2 in triode repeat the ota's degeneration, so X tracks its mirror node
+* the 6:5 split puts VCP where the input pair keeps 0.175 to 0.2 V of VSD
+XMB1  X     IBIAS VCP  VSS sky130_fd_pr__nfet_01v8 W=1 L=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB2  VCP   IBIAS VSS  VSS sky130_fd_pr__nfet_01v8 W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ota line
+* VCN carries no current. the series device and C3 keep OUT's swing, coupled in through the
+* ota's cascode gates, off the node that the VBP, VCS and VPRE copies share.
+XMFN  IBIAS VDD   VCN  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC3   VCN   VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+
+* copy 2, 0.2 uA into the VBP diode: MA at w/5, the triode legs at l x 2.1
+XMA2  VBP   IBIAS X2   VSS sky130_fd_pr__nfet_01v8 W=2.4 L=6 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XMB2A X2    IBIAS X2B  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB2B X2B   IBIAS Y2   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB2C Y2    IBIAS Y2B  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB2D Y2B   IBIAS VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* tail replica at the tail's L, w 7 against 200
+XMPB  VBP   VBP   VDD  VDD sky130_fd_pr__pfet_01v8 W=7 L=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* copy 3, 0.1 uA into the VCS generator: MA at w/l 0.2, the triode legs at l x 4.2
+XMA3  VCS   IBIAS X3   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB3A X3    IBIAS X3B  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB3B X3B   IBIAS X3C  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB3C X3C   IBIAS X3D  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB3D X3D   IBIAS Y3   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6.3 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB3E Y3    IBIAS Y3B  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB3F Y3B   IBIAS Y3C  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB3G Y3C   IBIAS Y3D  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB3H Y3D   IBIAS VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* VCS generator: a memory replica (w/l 1/40) in triode over a cascode replica (w/l 8/3), both
+* gates on VCS. VDD - VCS is then the cascode's VSG plus a VSD that follows the memory's VDsat,
+* so it tracks both edges of its window: the memory's VDsat + 50 mV at 100 nA, and at ff_hot
+* about 0.80 V, above which the cascode goes deep into triode in memorize at 50 nA.
+XMCT1 NCT1  VCS   VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCT2 NCT2  VCS   NCT1 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMCB  VCS   VCS   NCT2 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* copy 4, 37.5 nA into the VPRE diode: MA at w/l 0.075, the triode legs at l x 11.2
+XMA4  VPRE  IBIAS X4   VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB4A X4    IBIAS X4B  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=17.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB4B X4B   IBIAS X4C  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=17.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB4C X4C   IBIAS X4D  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=17.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB4D X4D   IBIAS X4E  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=17.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB4E X4E   IBIAS X4F  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=17.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB4F X4F   IBIAS X4G  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=17.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB4G X4G   IBIAS VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=17.6 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* VPRE diode, a replica of the memory at its density at 75 nA, the middle of either range
+XMPR1 VPRE  VPRE  NPR  VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPR2 NPR   VPRE  VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VCM has no devices yet: its generator comes with the sbdi block's drain cascodes
+
+* VCM, the gate bias of the four drain cascodes
+* three 30 nA copies of the reference stack: MA at 0.03 of its W/L, MB as 14 legs of L 11
+XGMAP GPG IBIAS GXP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMBP1 GXP IBIAS GBP1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMBP2 GBP1 IBIAS GBP2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMBP3 GBP2 IBIAS GBP3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMBP4 GBP3 IBIAS GBP4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMBP5 GBP4 IBIAS GBP5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMBP6 GBP5 IBIAS GBP6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMBP7 GBP6 IBIAS GBP7 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMBP8 GBP7 IBIAS GBP8 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMBP9 GBP8 IBIAS GBP9 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMBP10 GBP9 IBIAS GBP10 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMBP11 GBP10 IBIAS GBP11 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMBP12 GBP11 IBIAS GBP12 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMBP13 GBP12 IBIAS GBP13 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMBP14 GBP13 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+XGMA1 GN1 IBIAS GX1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB11 GX1 IBIAS GB11 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB12 GB11 IBIAS GB12 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB13 GB12 IBIAS GB13 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB14 GB13 IBIAS GB14 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB15 GB14 IBIAS GB15 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB16 GB15 IBIAS GB16 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB17 GB16 IBIAS GB17 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB18 GB17 IBIAS GB18 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB19 GB18 IBIAS GB19 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB110 GB19 IBIAS GB110 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB111 GB110 IBIAS GB111 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB112 GB111 IBIAS GB112 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB113 GB112 IBIAS GB113 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB114 GB113 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+XGMA2 GN2 IBIAS GX2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB21 GX2 IBIAS GB21 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB22 GB21 IBIAS GB22 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB23 GB22 IBIAS GB23 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB24 GB23 IBIAS GB24 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB25 GB24 IBIAS GB25 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB26 GB25 IBIAS GB26 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB27 GB26 IBIAS GB27 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB28 GB27 IBIAS GB28 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB29 GB28 IBIAS GB29 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB210 GB29 IBIAS GB210 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB211 GB210 IBIAS GB211 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB212 GB211 IBIAS GB212 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB213 GB212 IBIAS GB213 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XGMB214 GB213 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* 2:1:1 mirror of equal units, 15 nA into each diode
+XGMP1A GPG GPG VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGMP1B GPG GPG VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGMP2 GM1 GPG VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGMP3 VCM GPG VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* two level shifts on the reference gate: VCM = V(IBIAS) + (VGS(MD1) - VGS(MF1)) + (VGS(MD2) - VGS(MF2))
+* the reference gate falls about 0.5 mV/K, close to the 0.6 mV/K at which the cascode's window
+* moves (int_chain with VCM forced), and each standard-over-lvt pair adds 0.13 to 0.15 V at
+* every corner. MF1 is 1.4 um wide to put VCM 7 to 17 mV above the level at which MI keeps 4 UT
+* at 1.4 uA at 85 C. A common error of the copies cancels within each pair; an error of
+* IBIAS moves VCM by 18 mV for 10 % (tt).
+XGMF1 VDD IBIAS GN1 VSS sky130_fd_pr__nfet_01v8_lvt W=1.4 L=4 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+XGMD1 GM1 GM1 GN1 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGMF2 VDD GM1 GN2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGMD2 VCM VCM GN2 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias

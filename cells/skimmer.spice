@@ -1,135 +1,143 @@
-* skimmer -- memory-function current skimmer of the Lewskim cell (first cut, schematic)
-*
-* Ports (in order):
-*   ICAL   calibration current input: the bench pushes 10 x Ibg INTO this pin during memorize only
-*   SKO    skimmer output node (drain of the cascodes; diode node of the memory in memorize)
-*   SKB    skim bus: to the select switches and the selected detector node (held near 0.35 V)
-*   CAL    high: mirror output connected to SKO (memorize)
-*   PHI1   high: MEMG-MEMF switch closed (memorize)
-*   PHI2   high: MEMF-SKO switch closed (memorize and fine)
-*   SKIM   high: SKO connected to SKB (skim, integrate, sample)
-*   RANGE  low: 50-100 nA (1x section); high: 0.5-1 uA (1x + 9x sections)
-*   VCS    cascode gate bias, VDD - x (see the window below)
-*   VDDSK  source supply of the memory (same voltage as VDD; the skimmed current is I(VDDSK))
-*   VDD    supply of switches, dummies and local inverters
-*   VSS    ground
-* Sized for: 1.62-1.98 V, -40 to 85 C, tt/ss/ff/sf/fs; Ibg 50-100 nA (RANGE=0) and 0.5-1 uA (RANGE=1).
-*
-* Topology: ICAL -> 10:1 nfet_01v8 mirror (MN_IN x10 : MN_OUT x1, separate units); the mirror pair's
-* drains are matched by a self-biased nfet cascode pair (MN_CI x10 : MN_CO x1, gates on ICAL), because
-* the kit's nfet_01v8 has VA of only about 9 V in weak inversion at every L (1 to 20 um, tt, 50 nA:
-* about 10 %/V of drain difference) while SKO sits 0.1 to 1.1 V above the mirror's gate over the
-* corners. Mirror output -> CAL -> SKO. Memory: MP_MEM1 (1x) and MP_MEM9 (9x, enabled by RANGE through
-* MP_RNG in its drain leg) share MEMG; each section has its own cascode (MP_CAS1, MP_CAS9, gate VCS),
-* so the cascode's current density, hence its VSG, is the same on both ranges.
-* Memory gate held by C0 (MEMG-VDDSK), C1 (MEMF-VDDSK), C2 (MEMG-MEMF). PHI1 between MEMG and MEMF,
-* PHI2 between MEMF and SKO: transmission gates, because MEMG/MEMF sit 0.69 V (ss_cold) to 1.50 V
-* (ff_hot) and neither device alone conducts over that span; each with half-width dummies on the held
-* side driven by the complement.
+.subckt skimmer ICAL SKB CAL PHI1 PHI2 SKIM PRESET RANGE VCS VPRE VDDSK VDD VSS
 
-.subckt skimmer ICAL SKO SKB CAL PHI1 PHI2 SKIM RANGE VCS VDDSK VDD VSS
+* local logic
+* PHI1 is also held closed while PRESET is high, so MEMG follows MEMF to VPRE
+* P1B comes one stage after P1, so the nfet switch opens before its dummy closes
+XNP1 P1N  PHI1 PRESET VDD VSS skimmer_nor2
+XIP1 P1   P1N    VDD VSS skimmer_inv
+XIP1B P1B P1     VDD VSS skimmer_inv
+XIP2 PHI2B PHI2  VDD VSS skimmer_inv
+XIPR PRESETB PRESET VDD VSS skimmer_inv
+XIRG RANGEB RANGE VDD VSS skimmer_inv
 
-* ---------------- local inverters (complements) ----------------
-* minimum devices: they drive only switch and dummy gates (a few fF)
-XIP1 PHI1B PHI1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XIN1 PHI1B PHI1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XIP2 PHI2B PHI2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XIN2 PHI2B PHI2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XIPR RANGEB RANGE VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
-XINR RANGEB RANGE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+* 10:1 calibration mirror, units w/l 72/10
+* 720 um2 a unit for a sigma of about 0.4 % at 50 nA at -40 C, w/l 7.2 for weak inversion at 50 nA
+XMN_IN0 XD XG VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=10 ad=20.88 as=20.88 pd=144.58 ps=144.58
+XMN_IN1 XD XG VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=10 ad=20.88 as=20.88 pd=144.58 ps=144.58
+XMN_IN2 XD XG VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=10 ad=20.88 as=20.88 pd=144.58 ps=144.58
+XMN_IN3 XD XG VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=10 ad=20.88 as=20.88 pd=144.58 ps=144.58
+XMN_IN4 XD XG VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=10 ad=20.88 as=20.88 pd=144.58 ps=144.58
+XMN_IN5 XD XG VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=10 ad=20.88 as=20.88 pd=144.58 ps=144.58
+XMN_IN6 XD XG VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=10 ad=20.88 as=20.88 pd=144.58 ps=144.58
+XMN_IN7 XD XG VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=10 ad=20.88 as=20.88 pd=144.58 ps=144.58
+XMN_IN8 XD XG VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=10 ad=20.88 as=20.88 pd=144.58 ps=144.58
+XMN_IN9 XD XG VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=10 ad=20.88 as=20.88 pd=144.58 ps=144.58
+XMN_OUT MO XG VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=10 ad=20.88 as=20.88 pd=144.58 ps=144.58
 
-* ---------------- 10:1 calibration mirror ----------------
-* Units W=72 L=10 (720 um2): sigma(dVT) = 3.4 mV um / sqrt(720 um2) = 0.13 mV a unit; at gm/ID 30
-* (ss_cold, 50 nA, weak inversion) the 10:1 pair gives sigma(dI/I) about 0.4 %. W/L 7.2 keeps 50 nA in
-* weak inversion (gm/ID 25 tt) and holds VGS at 1 uA a unit to 0.51 V tt (0.57 V with W=36 L=20), which
-* leaves MN_CO 0.1 V of VDS at ss_cold, high range; a longer L buys nothing here, VA stays 9-12 V.
-XMN_IN0 X X VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=10
-XMN_IN1 X X VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=10
-XMN_IN2 X X VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=10
-XMN_IN3 X X VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=10
-XMN_IN4 X X VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=10
-XMN_IN5 X X VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=10
-XMN_IN6 X X VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=10
-XMN_IN7 X X VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=10
-XMN_IN8 X X VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=10
-XMN_IN9 X X VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=10
-XMN_OUT MO X VSS VSS sky130_fd_pr__nfet_01v8 W=72 L=10
-* Drain-matching cascodes, same 10:1 units: MO = V(ICAL) - VGS(MN_CO) = V(X) at equal current density
-* (bench: |V(MO)-V(X)| <= 4.5 mV at every corner, against 0.2-1.1 V without them).
-* W/L 10 keeps them in weak inversion up to 1 uA a unit (VDS(sat) about 0.1 V, so MN_CO needs
-* SKO >= V(X) + 0.1 V: 0.1 V left at ss_cold, 1 uA); L=2 for a cascode gain of about 200.
-XMN_CI0 ICAL ICAL X VSS sky130_fd_pr__nfet_01v8 W=20 L=2
-XMN_CI1 ICAL ICAL X VSS sky130_fd_pr__nfet_01v8 W=20 L=2
-XMN_CI2 ICAL ICAL X VSS sky130_fd_pr__nfet_01v8 W=20 L=2
-XMN_CI3 ICAL ICAL X VSS sky130_fd_pr__nfet_01v8 W=20 L=2
-XMN_CI4 ICAL ICAL X VSS sky130_fd_pr__nfet_01v8 W=20 L=2
-XMN_CI5 ICAL ICAL X VSS sky130_fd_pr__nfet_01v8 W=20 L=2
-XMN_CI6 ICAL ICAL X VSS sky130_fd_pr__nfet_01v8 W=20 L=2
-XMN_CI7 ICAL ICAL X VSS sky130_fd_pr__nfet_01v8 W=20 L=2
-XMN_CI8 ICAL ICAL X VSS sky130_fd_pr__nfet_01v8 W=20 L=2
-XMN_CI9 ICAL ICAL X VSS sky130_fd_pr__nfet_01v8 W=20 L=2
-XMN_CO MCD ICAL MO VSS sky130_fd_pr__nfet_01v8 W=20 L=2
-* CAL switch: carries the mirror current SKO -> MCD in memorize; where VDD - SKO is small it works as
-* one more cascode (MCD drops, MN_CO stays saturated), so plain NMOS is enough.
-XMS_CAL SKO CAL MCD VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+* drain-matching cascodes, same 10:1 units, gates on ICAL
+* the kit's weak-inversion Early voltage of 5 to 9.5 V at any L would leave 1 to 11 % of
+* ratio error from the drain difference, so MO is held at XD. w/l 10 stays in weak inversion.
+XMN_CI0 ICAL ICAL XD VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMN_CI1 ICAL ICAL XD VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMN_CI2 ICAL ICAL XD VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMN_CI3 ICAL ICAL XD VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMN_CI4 ICAL ICAL XD VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMN_CI5 ICAL ICAL XD VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMN_CI6 ICAL ICAL XD VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMN_CI7 ICAL ICAL XD VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMN_CI8 ICAL ICAL XD VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMN_CI9 ICAL ICAL XD VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMN_CO MCD ICAL MO VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* ---------------- memory ----------------
-* pfet_01v8_lvt: pfet_01v8 needs VSG 1.24-1.31 V at ss_cold at 50-100 nA (W=1 L=20), which leaves SKO
-* at 0.31-0.38 V, below the mirror's gate (R1). W=1 L=20 lvt: gm/ID 6.5 (tt) to 7.9 (ss_cold) at 100 nA,
-* 8.4 to 10.3 at 50 nA; VSG 0.65-0.75 V tt, 0.84-0.91 V ss_cold, 0.48-0.59 V ff_hot: the lowest gm/ID
-* that keeps SKO >= V(X) + 0.1 V at ss_cold (W=0.5 leaves SKO at 0.6 V there). Bench, end of memorize:
-* VSG 0.48-0.93 V, gm/ID 5.3-10.1 over the five corners and both ranges.
-XMP_MEM1 A1 MEMG VDDSK VDDSK sky130_fd_pr__pfet_01v8_lvt W=1 L=20
-* 9x section: same density as the 1x (W 9x), so both ranges hold MEMG at the same voltage span.
-XMP_MEM9 D9 MEMG VDDSK VDDSK sky130_fd_pr__pfet_01v8_lvt W=9 L=20
-* RANGE switch in the 9x leg, between the 9x drain and its cascode: inside the memorized loop, so its
-* drop (about 10 mV at 0.9 uA) cancels. Not in the source leg: there, with RANGE low, the off section's
-* source and drain float and drift at 85 C, and the drift reaches MEMG through the 9x gate capacitance
-* (first cut, ff_hot: -0.3 mV on MEMG over the skim, 0.3-0.5 % on the low range). Here the off section
-* sits at VSD = 0 with its drain held at VDDSK by its own channel, so its gate charge stays put.
-XMP_RNG A9 RANGEB D9 VDDSK sky130_fd_pr__pfet_01v8 W=2 L=0.5
-* Cascodes (gate VCS), one a section so each carries 50-100 nA on both ranges (one shared cascode
-* would swing its VSG by 0.16 V between 50 nA and 1 uA and close the VCS window): W/L 2 puts them in
-* weak inversion (VDS(sat) about 0.05 V), L=2 for gain; their source fixes the memory's drain in both
-* phases. VCS = VDD - x: x must exceed VSG(CAS) + 0.3 V (memory saturated) and stay below
-* VSG(MEM) + VSG(CAS) (cascode out of deep triode in memorize). Bench windows for |skim error| <= 1 %:
-* x 0.7-1.3 tt, 0.8-1.5 ss_cold, 0.55-1.1 ff_hot, 0.7-1.3 sf_hot, 0.7-1.3 fs_cold; fixed x = 0.9
-* passes all five (<= 0.33 %). Both edges follow the lvt threshold, so VCS is best made by a diode-
-* connected pfet_01v8_lvt W=0.5 L=20 at 150 nA (x = 0.96 tt, 1.10 ss_cold, 0.82 ff_hot, 1.02 sf_hot,
-* 0.91 fs_cold), a replica of the memory at 3 to 6 times its current density.
-XMP_CAS1 SKO VCS A1 VDDSK sky130_fd_pr__pfet_01v8_lvt W=4 L=2
-XMP_CAS9 SKO VCS A9 VDDSK sky130_fd_pr__pfet_01v8_lvt W=36 L=2
+* mirror gate hold
+* the input diode is closed only while CAL is high, so the 19 pF gate keeps its level between
+* memorize phases instead of running down with no current in it
+XMS_DG XD CAL XG VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---------------- memory capacitors (cap_mim_m3_1, top plate first) ----------------
-* (W+0.15)(L+0.15) x 2 fF/um2: 22.21 -> 1.000 pF; 4.85 -> 50 fF
+* calibration switch
+* w 2 keeps its drop small enough for MN_CO at ss_cold in the high range
+XMS_CAL SKO CAL MCD VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* preset path: the memory, its gate on VPRE, feeds the output unit as a diode
+* this sets XG to the mid-background level of the range in force while PRESET is high,
+* and the memory's current has a sink, so nothing drifts
+XMS_PA SKO PRESET XG VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMS_PB XG PRESET MO VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* memory, pfet_01v8_lvt w/l 1/20
+* pfet_01v8 would need VSG 1.24 to 1.31 V at ss_cold. w/l 1/20 keeps gm/ID at 5 to 10, and the
+* VSG it leaves at ff_hot (0.48 V at 50 nA) is what the memory and its cascode share in memorize.
+XMP_MEM1 A1 MEMG VDDSK VDDSK sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 9x section, nine units of the 1x, so both sections run at one density; gate on G9
+XMP_MEM9_1 A9 G9 VDDSK VDDSK sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_MEM9_2 A9 G9 VDDSK VDDSK sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_MEM9_3 A9 G9 VDDSK VDDSK sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_MEM9_4 A9 G9 VDDSK VDDSK sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_MEM9_5 A9 G9 VDDSK VDDSK sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_MEM9_6 A9 G9 VDDSK VDDSK sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_MEM9_7 A9 G9 VDDSK VDDSK sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_MEM9_8 A9 G9 VDDSK VDDSK sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP_MEM9_9 A9 G9 VDDSK VDDSK sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* 9x gate: on MEMG in the high range, on VPRE in the low range
+* in the low range its 1.5 pF of channel then stays off the memorize, and it comes back at a
+* range change already near MEMG. minimum size, since its junctions leak onto MEMG.
+XMG9N MEMG RANGE G9 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMG9P MEMG RANGEB G9 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMV9N VPRE RANGEB G9 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMV9P VPRE RANGE G9 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* cascodes, gate VCS, one a section so both carry the same density
+* w/l 8/3 stays in weak inversion, so VSG moves little between 50 and 100 nA. L 3 holds the
+* memory's drain better than L 1 or 2 when SKO drops from the memorize level to SKB.
+* in the high range the 1x cascode's VSG also sets the 9x drain, since both run at one density.
+XMP_CAS1 SKO VCS A1 VDDSK sky130_fd_pr__pfet_01v8_lvt W=8 L=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP_CAS9 N9 VCS A9 VDDSK sky130_fd_pr__pfet_01v8_lvt W=72 L=3 ad=20.88 as=20.88 pd=144.58 ps=144.58
+
+* range switch after the 9x cascode
+* in the low range the 9x section and its cascode then sit at VDDSK with no current, and no
+* node of theirs drifts onto SKO. a transmission gate, since SKO spans 0.4 to 1.5 V. L 0.5 and
+* pfet_01v8 keep its off leakage into SKO well under 1 pA at 85 C.
+XMR9N N9 RANGE SKO VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR9P N9 RANGEB SKO VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* memory capacitors, 1 pF and 50 fF
 XC0 MEMG VDDSK sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XC1 MEMF VDDSK sky130_fd_pr__cap_mim_m3_1 W=22.21 L=22.21
 XC2 MEMG MEMF sky130_fd_pr__cap_mim_m3_1 W=4.85 L=4.85
 
-* ---------------- PHI1: MEMG <-> MEMF (transmission gate, dummies on MEMG) ----------------
-* W=0.84 so that the half-width dummy is the minimum 0.42; nfet_01v8 L=0.15 conducts for MEMG below
-* about VDD-0.8 V, pfet_01v8_lvt (L >= 0.35) above about 0.6 V. Junctions: 0.29 um diffusion length.
-XMS1N MEMF PHI1 MEMG VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMS1P MEMF PHI1B MEMG VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMD1N MEMG PHI1B MEMG VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD1P MEMG PHI1 MEMG VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* PHI1 between MEMG and MEMF, half-width dummies on MEMG
+* a transmission gate, because MEMG spans 0.7 to 1.5 V over the corners
+XMS1N MEMF P1 MEMG VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMS1P MEMF P1B MEMG VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMD1N MEMG P1B MEMG VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD1P MEMG P1 MEMG VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ---------------- PHI2: MEMF <-> SKO (transmission gate, dummies on MEMF) ----------------
+* PHI2 between MEMF and SKO, half-width dummies on MEMF
 XMS2N SKO PHI2 MEMF VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMS2P SKO PHI2B MEMF VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMD2N MEMF PHI2B MEMF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD2P MEMF PHI2 MEMF VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ---------------- SKIM: SKO <-> SKB ----------------
-* SKB sits at 0.35 V, so an NMOS has VGS >= 1.27 V: W=1 gives some kohm against the 1 uA it carries.
-XMS_SKIM SKO SKIM SKB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* preset of MEMF to VPRE
+XMSPN VPRE PRESET MEMF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMSPP VPRE PRESETB MEMF VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ---------------- wire loads ----------------
-* WIRE-EST: estimated wire load, removed when drawn
+* skim switch into X_k
+* SKB sits at 0.4 to 0.7 V, so an nfet keeps VGS of 0.9 V or more at 1.62 V
+XMS_SKIM SKO SKIM SKB VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* WIRE-EST MEMG between the memory, C0, C2 and the PHI1 and range switches
 CW_MEMG MEMG VSS 10f
-* WIRE-EST: estimated wire load, removed when drawn
+* WIRE-EST MEMF between C1, C2 and the PHI1, PHI2 and preset switches
 CW_MEMF MEMF VSS 10f
-* WIRE-EST: estimated wire load, removed when drawn
+* WIRE-EST SKO from the cascodes to the CAL, PHI2 and SKIM switches
 CW_SKO SKO VSS 20f
-
+* WIRE-EST G9 across the 9x section
+CW_G9 G9 VSS 10f
+* WIRE-EST N9 from the 9x cascode to the range switch
+CW_N9 N9 VSS 10f
 .ends skimmer
+
+* minimum-size local logic
+.subckt skimmer_inv Y A VDD VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends skimmer_inv
+
+.subckt skimmer_nor2 Y A B VDD VSS
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMPA M A VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMPB Y B M VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+.ends skimmer_nor2

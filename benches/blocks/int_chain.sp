@@ -1,180 +1,246 @@
-int_chain: sbdi + integrator + sample_hold + follower, one detector, both ranges and the issue-4 case
-* Plain deck for tools/blocksim, CELLS="sbdi integrator sample_hold follower".
-* No skimmer: detector 0 carries the signal current alone (0.4 uA high range, 40 nA low).
-* Three sub-frames, each: reset (RST), RST opens, STEER high 12 us (drain on INT), STEER low,
-* SH falls 2 us later, HOLD read through the follower.
-*   A  high range (RANGE high all along).
-*   B  issue 4, case 1: RANGE falls during B's reset, right after the high-range frame A,
-*      so the bottom plate starts at 0 V; then a low-range full-signal integration.
-*   C  low range after a low-range reset: must give B's swing (history-free).
-* Before the transient two operating points give OTAO at 5 nA and at 1.4 uA (R6: read the
-* 5 nA one at ff_hot and the 1.4 uA one at ss_cold).
-* Prints (V unless named): int_swing_high_v, int_swing_low_after_high_v, int_swing_low_v,
-*   full_err_high_pct, full_err_low_pct (vs 0.545 V), issue4_diff_mv (B - C), out_swing_*_v,
-*   c_int_*_pf (charge MI drew through dsel over INT's swing: INT's capacitance),
-*   q_inj_*_pct (that charge over Iph x 12 us: what the loop delivered of the signal),
-*   hold_ped_*_mv (HOLD - INT after SH falls), int_reset_offset_mv (INT after RST opens - VRST),
-*   pl_min_low_v (bottom plate's lowest level in B), d0_err_*_mv (D_k - DETCOM while integrating),
-*   hold_droop_70us_mv (HOLD 81.9..151.9 us, INT at VRST),
-*   otao_*_v, vd1_parked_v (detector 1, parked at VGPARK with 75 nA), otao_5na_v, otao_1u4_v.
+int_chain: bias, ota, sbdi, integrator, sample_hold and follower on detector 0, both ranges
+* The skimmer is absent: a current source into SKB stands in for it (block bench only).
+* Detectors 1 to 3 are visited once; detector 0 then runs, at each of four backgrounds, a
+* background sub-frame, the zero-signal sub-frame right after it, and its signal steps.
 
-.param tr=2n
-* VGPARK at the tt value for the low range's mid background (75 nA): see the hand-back table.
-.param vgpark=0.75
+.include $ROOT/benches/lib/timing.spice
+.include $ROOT/benches/lib/phases.spice
+.include $ROOT/benches/lib/detector.spice
 
-VDD   vdd    0 {vdd}
-VRST  vrst   0 1.2
-VDUMP vdump  0 1.2
-VDET  detcom 0 0.35
-VGP   vgpark 0 {vgpark}
+.param vref = 0.35 rcom = 1k vrst = 1.3 iref = 1u
+.param t1 = 1u
+.param t2 = {t1 + tsub_hi}
+.param t3 = {t2 + tsub_hi}
+.param t4 = {t3 + tsub_hi}
+.param t5 = {t4 + tsub_lo}
+.param t6 = {t5 + tsub_lo}
+.param t7 = {t6 + tsub_lo}
+.param t8 = {t7 + tsub_lo}
+.param t9 = {t8 + tsub_lo}
+.param t10 = {t9 + tsub_lo}
+.param t11 = {t10 + tsub_lo}
+.param t12 = {t11 + tsub_hi}
+.param t13 = {t12 + tsub_hi}
+.param t14 = {t13 + tsub_hi}
+.param t15 = {t14 + tsub_hi}
+.param t16 = {t15 + tsub_hi}
+.param t17 = {t16 + tsub_hi}
+.param tend = {t17 + tsub_hi}
+* detector 0 photocurrent in each sub-frame (uA), changed in the reset gaps
+.param p4 = 0.05 p5 = 0.05 p6 = 0.09 p7 = 0.1 p8 = 0.1 p9 = 0.105 p10 = 0.14
+.param p11 = 0.5 p12 = 0.5 p13 = 0.9 p14 = 1.0 p15 = 1.0 p16 = 1.05 p17 = 1.4
 
-* --- control pins (0/VDD logic) -----------------------------------------------------
-* RST high 0..8u, 25u..36u, 53u..64u, from 81u. SH follows RST's rise (A, B) and falls 2 us
-* after STEER ends; after C it stays low to 152u: HOLD's droop over 70 us with INT back at VRST.
-VRSTC rst 0 PWL(0 {vdd} 8u {vdd} {8u+tr} 0 25u 0 {25u+tr} {vdd} 36u {vdd} {36u+tr} 0
-+ 53u 0 {53u+tr} {vdd} 64u {vdd} {64u+tr} 0 81u 0 {81u+tr} {vdd})
-VSTEER steer 0 PWL(0 0 9u 0 {9u+tr} {vdd} 21u {vdd} {21u+tr} 0
-+ 37u 0 {37u+tr} {vdd} 49u {vdd} {49u+tr} 0 65u 0 {65u+tr} {vdd} 77u {vdd} {77u+tr} 0)
-VSH   sh 0 PWL(0 {vdd} 23u {vdd} {23u+tr} 0 25u 0 {25u+tr} {vdd} 51u {vdd} {51u+tr} 0
-+ 53u 0 {53u+tr} {vdd} 79u {vdd} {79u+tr} 0)
-* RANGE falls 1 us into B's reset, 10 us before RST opens.
-VRANGE range 0 PWL(0 {vdd} 26u {vdd} {26u+tr} 0)
-VSEL0 sel0 0 {vdd}
-VSEL1 sel1 0 0
-VSEL2 sel2 0 0
-VSEL3 sel3 0 0
-VRSEL rsel 0 {vdd}
+VDD VDD 0 {vdd}
+VRST VRST 0 {vrst}
+VDUMP VDUMP 0 {vrst}
+Iref 0 IBIAS {iref}
 
-* --- detector stand-ins: 100 kohm || 1 pF || photocurrent, cathode D_k, anode DETCOM -------
-* Photocurrent leaves D_k. Detector 0: signal only; it drops to 40 nA at 25 us (B's reset).
-ISIG0 d0 detcom PWL(0 0.4u 25u 0.4u 25.1u 40n)
-IX0   d0 detcom DC 0
-RD0   d0 detcom 100k
-CD0   d0 detcom 1p
-* Detectors 1..3: parked in plain direct injection at a mid low-range background.
-IB1 d1 detcom 75n
-RD1 d1 detcom 100k
-CD1 d1 detcom 1p
-IB2 d2 detcom 75n
-RD2 d2 detcom 100k
-CD2 d2 detcom 1p
-IB3 d3 detcom 75n
-RD3 d3 detcom 100k
-CD3 d3 detcom 1p
+* detector common through its real impedance; the OTA's (+) input is the common itself
+Vref vrefn 0 {vref}
+Rcom vrefn DETCOM {rcom}
+Vdet0 D0 k0 0
+Vdet1 D1 k1 0
+Vdet2 D2 k2 0
+Vdet3 D3 k3 0
+Xdet0 k0 DETCOM ph0 detector
+Xdet1 k1 DETCOM ph1 detector
+Xdet2 k2 DETCOM ph2 detector
+Xdet3 k3 DETCOM ph3 detector
+Vph0 ph0 phx0 PWL(0 0 {t4-0.3u} 0 {t4-0.2u} {p4} {t5-0.3u} {p4} {t5-0.2u} {p5}
++ {t6-0.3u} {p5} {t6-0.2u} {p6} {t7-0.3u} {p6} {t7-0.2u} {p7} {t8-0.3u} {p7} {t8-0.2u} {p8}
++ {t9-0.3u} {p8} {t9-0.2u} {p9} {t10-0.3u} {p9} {t10-0.2u} {p10} {t11-0.3u} {p10} {t11-0.2u} {p11}
++ {t12-0.3u} {p11} {t12-0.2u} {p12} {t13-0.3u} {p12} {t13-0.2u} {p13} {t14-0.3u} {p13} {t14-0.2u} {p14}
++ {t15-0.3u} {p14} {t15-0.2u} {p15} {t16-0.3u} {p15} {t16-0.2u} {p16} {t17-0.3u} {p16} {t17-0.2u} {p17})
+Vphx0 phx0 0 0
+Vph1 ph1 0 0.075
+Vph2 ph2 0 0.75
+Vph3 ph3 0 0.1
 
-* --- OTA: BEHAVIOURAL STAND-IN (not the real ota block, which another helper writes) -------
-* Gain 1e4, one pole at 100 Hz (GBW 1 MHz), output limited to 0.2..1.5 V; (+) is DSENSE
-* (the detector common, 0.35 V), (-) is INN.
-GOTA 0 ota1 detcom inn 1e-4
-ROTA ota1 vmid 1e8
-COTA ota1 vmid 15.915p
-VMID vmid 0 0.7
-BCLP ota1 0 I = (v(ota1) > 1.5 ? (v(ota1)-1.5)*1e-3 : 0) + (v(ota1) < 0.2 ? (v(ota1)-0.2)*1e-3 : 0)
-BOUT otao 0 V = max(0.2, min(1.5, v(ota1)))
+XBIAS IBIAS VBP VCP VCN VCS VCM VPRE VDD 0 bias
+XOTA DETCOM INN OTAO VBP VCP VCN VDD 0 ota
+XSBDI D0 D1 D2 D3 INN OTAO INT SKB VDUMP lSEL0 lSEL1 lSEL2 lSEL3 lSTEER VCM VDD 0 sbdi
+XINT INT lRANGE lRST VRST VDD 0 integrator
+XSH INT HOLD lSH VDD 0 sample_hold
+XSF HOLD OUT lRSEL VDD 0 follower
+Icol OUT 0 1u
+Ccol OUT 0 2p
+* keeps the OTA's input defined before the first select (its gate only, 1 pA per mV)
+Rinn INN DETCOM 1e9
 
-* --- blocks under test ---------------------------------------------------------------------
-XSBDI d0 d1 d2 d3 inn otao int skb vgpark vdump sel0 sel1 sel2 sel3 steer vdd 0 sbdi
-XINT  int range rst vrst vdd 0 integrator
-XSH   int hold sh vdd 0 sample_hold
-XSF   hold out rsel vdd 0 follower
-* skimmer absent: SKB only sees the selected detector through ssel
-RSKB skb 0 1e12
-* column load: 1 uA sink and 2 pF
-ICOL out 0 1u
-CCOL out 0 2p
+* skimmer stand-in: while SKIM is closed it returns the background that the calibration
+* sampled in the detector's background sub-frame (CALM), 1 V = 1 uA
+.model calsw sw(vt={vdd/2} vh=0.05 ron=100 roff=1e13)
+Hib0 ib0 0 Vdet0 1e6
+Scal0 ib0 ibh0 cm0 0 calsw
+Bcm0 cm0 0 V = v(lCALM) * v(lSEL0) / vdd
+Cibh0 ibh0 0 1n
+Bskim 0 SKB I = 1e-6 * v(ibh0) * v(lSKIM) / vdd * v(lSEL0) / vdd
+* the skimmer's output capacitance in skim, 29.5 fF at tt from an AC run of its netlist
+Cskim SKB 0 30f
 
-* gmin down from 1e-12: the default puts ~1 pA of numerical leakage across the junctions on HOLD
-* (1 mV of false droop in 70 us); the kit's own junction leakage is left to act.
+* control phases (logic levels from phases.spice, straight onto the pins)
+* forces SEL0 for the operating points before the transient
+Iselop 0 s0 0
+Xf1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t1} hi=1 det=1 sk=0 integ=0
+Xf2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t2} hi=1 det=2 sk=0 integ=0
+Xf3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t3} hi=1 det=3 sk=0 integ=0
+Xf4 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t4} hi=0 det=0 sk=0 integ=0 calm=1
+Xf5 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t5} hi=0 det=0
+Xf6 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t6} hi=0 det=0
+Xf7 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t7} hi=0 det=0 sk=0 integ=0 calm=1
+Xf8 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t8} hi=0 det=0
+Xf9 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t9} hi=0 det=0
+Xf10 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t10} hi=0 det=0
+Xf11 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t11} hi=1 det=0 sk=0 integ=0 calm=1
+Xf12 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t12} hi=1 det=0
+Xf13 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t13} hi=1 det=0
+Xf14 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t14} hi=1 det=0 sk=0 integ=0 calm=1
+Xf15 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t15} hi=1 det=0
+Xf16 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t16} hi=1 det=0
+Xf17 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t17} hi=1 det=0
+
+* steering instants (STEER rises) of the measured sub-frames, and the temperature, for .control
+Vs_lo50_0 p_lo50_0 0 {t5 + tskimend_lo + trso}
+Vs_lo50_40 p_lo50_40 0 {t6 + tskimend_lo + trso}
+Vs_lo100_0 p_lo100_0 0 {t8 + tskimend_lo + trso}
+Vs_lo100_5 p_lo100_5 0 {t9 + tskimend_lo + trso}
+Vs_lo100_40 p_lo100_40 0 {t10 + tskimend_lo + trso}
+Vs_hi500_0 p_hi500_0 0 {t12 + tskimend_hi + trso}
+Vs_hi500_400 p_hi500_400 0 {t13 + tskimend_hi + trso}
+Vs_hi1000_0 p_hi1000_0 0 {t15 + tskimend_hi + trso}
+Vs_hi1000_50 p_hi1000_50 0 {t16 + tskimend_hi + trso}
+Vs_hi1000_400 p_hi1000_400 0 {t17 + tskimend_hi + trso}
+Vp_tend p_tend 0 {tend}
+Btemp p_temp 0 V = temper
+
+* gmin down from 1e-12: the default leaks about 1 pA from each held gate and from HOLD
 .option gmin=1e-15
 
 .control
 set noaskquit
-* --- R6: OTAO at the extremes of MI's current (dump on, RST on, op) --------------------------
-alter ix0 dc = -0.395e-6
+
+* OTAO and X at the extremes of MI's current, detector 0 selected, drain dumped
+alter iselop dc = 1.8
 op
-echo "otao_5na_v = $&v(otao)"
-alter ix0 dc = 1.0e-6
+echo "vcm_v = $&v(vcm)"
+echo "vcn_v = $&v(vcn)"
+alter vphx0 dc = 0.05
 op
+let vds = (v(xsbdi.xs0.x) - v(d0)) / (8.617e-5 * (v(p_temp) + 273.15))
+echo "otao_50na_v = $&v(otao)"
+echo "x_50na_v = $&v(xsbdi.xs0.x)"
+alter vphx0 dc = 1.4
+op
+let vds = (v(xsbdi.xs0.x) - v(d0)) / (8.617e-5 * (v(p_temp) + 273.15))
 echo "otao_1u4_v = $&v(otao)"
-alter ix0 dc = 0
-* --- transient ------------------------------------------------------------------------------
-save int hold out otao d0 d1 xint.pl @m.xsbdi.xs0.xmi.msky130_fd_pr__nfet_01v8_lvt[id]
-tran 5n 152u 0 50n
-* A: high range
-meas tran ia0 find v(int) at=8.9u
-meas tran ia1 find v(int) at=22.9u
-meas tran oa0 find v(out) at=8.9u
-meas tran oa1 find v(out) at=24.9u
-meas tran ha1 find v(hold) at=24.9u
-meas tran ea avg v(d0) from=10u to=21u
-meas tran ta avg v(otao) from=10u to=21u
-* B: low range right after a high-range frame (issue 4)
-meas tran ib0 find v(int) at=36.9u
-meas tran ib1 find v(int) at=50.9u
-meas tran ob0 find v(out) at=36.9u
-meas tran ob1 find v(out) at=52.9u
-meas tran hb1 find v(hold) at=52.9u
-meas tran plb min v(xint.pl) from=36u to=52u
-meas tran eb avg v(d0) from=38u to=49u
-meas tran tb avg v(otao) from=38u to=49u
-* C: low range after a low-range reset
-meas tran ic0 find v(int) at=64.9u
-meas tran ic1 find v(int) at=78.9u
-meas tran oc0 find v(out) at=64.9u
-meas tran oc1 find v(out) at=81.9u
-meas tran hc1 find v(hold) at=81.9u
-meas tran vp1 avg v(d1) from=60u to=80u
-* charge MI drew while its drain was steered onto INT (STEER windows 9..21, 37..49, 65..77 us)
-let imi = @m.xsbdi.xs0.xmi.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran qa integ imi from=9.001u to=21.001u
-meas tran qb integ imi from=37.001u to=49.001u
-meas tran qc integ imi from=65.001u to=77.001u
-meas tran hc2 find v(hold) at=151.9u
-let swa = ia0 - ia1
-let swb = ib0 - ib1
-let swc = ic0 - ic1
-let erra = 100*(swa/0.545 - 1)
-let errc = 100*(swc/0.545 - 1)
-let dbc = 1e3*(swb - swc)
-let cha = 1e12*qa/swa
-let chc = 1e12*qc/swc
-let inja = 100*qa/(0.4e-6*12e-6)
-let injc = 100*qc/(40e-9*12e-6)
-let osa = oa0 - oa1
-let osb = ob0 - ob1
-let osc = oc0 - oc1
-let pa = 1e3*(ha1 - ia1)
-let pb = 1e3*(hb1 - ib1)
-let pc = 1e3*(hc1 - ic1)
-let roff = 1e3*(ic0 - 1.2)
-let droop = 1e3*(hc2 - hc1)
-let dea = 1e3*(ea - 0.35)
-let dec = 1e3*(eb - 0.35)
-echo "int_swing_high_v = $&swa"
-echo "int_swing_low_after_high_v = $&swb"
-echo "int_swing_low_v = $&swc"
-echo "full_err_high_pct = $&erra"
-echo "full_err_low_pct = $&errc"
-echo "issue4_diff_mv = $&dbc"
-echo "c_int_high_pf = $&cha"
-echo "c_int_low_pf = $&chc"
-echo "q_inj_high_pct = $&inja"
-echo "q_inj_low_pct = $&injc"
-echo "out_swing_high_v = $&osa"
-echo "out_swing_low_after_high_v = $&osb"
-echo "out_swing_low_v = $&osc"
-echo "out_reset_level_v = $&oc0"
-echo "hold_ped_high_mv = $&pa"
-echo "hold_ped_low_after_high_mv = $&pb"
-echo "hold_ped_low_mv = $&pc"
-echo "int_reset_offset_mv = $&roff"
-echo "hold_droop_70us_mv = $&droop"
-echo "pl_min_low_v = $&plb"
-echo "d0_err_high_mv = $&dea"
-echo "d0_err_low_mv = $&dec"
-echo "otao_high_v = $&ta"
-echo "otao_low_v = $&tb"
-echo "vd1_parked_v = $&vp1"
-wrdata int_chain.dat v(int) v(hold) v(out) v(otao) v(xint.pl) v(d0)
+echo "x_1u4_v = $&v(xsbdi.xs0.x)"
+echo "mi_vds_1u4_ut = $&vds"
+let tx = v(p_tend)
+set tstop = $&tx
+alter vphx0 dc = 0
+alter iselop dc = 0
+
+save int out vcm vcn d0 detcom ibh0 xsbdi.xs0.x xsbdi.xs0.dr xsbdi.xs1.g
+save @m.xsbdi.xs0.xmc.msky130_fd_pr__nfet_01v8[id] @m.xsbdi.xs0.xmc.msky130_fd_pr__nfet_01v8[vdsat]
+save p_lo50_0 p_lo50_40 p_lo100_0 p_lo100_5 p_lo100_40 p_hi500_0 p_hi500_400 p_hi1000_0 p_hi1000_50 p_hi1000_400 p_tend p_temp p_tint
+tran 10n $tstop 0 50n
+let imc = @m.xsbdi.xs0.xmc.msky130_fd_pr__nfet_01v8[id]
+let vdsat = @m.xsbdi.xs0.xmc.msky130_fd_pr__nfet_01v8[vdsat]
+let tint = v(p_tint)[0]
+
+foreach c lo50_0 lo50_40 lo100_0 lo100_5 lo100_40 hi500_0 hi500_400 hi1000_0 hi1000_50 hi1000_400
+  let ts = v(p_$c)[0]
+  let ta = ts - 10e-9
+  let tb = ts + tint + 1.5e-6
+  let tc = ts + tint - 10e-9
+  let tq = ts + tint
+  meas tran va find v(int) at=$&ta
+  meas tran vb find v(int) at=$&tb
+  meas tran xa find v(xsbdi.xs0.x) at=$&ta
+  meas tran xb find v(xsbdi.xs0.x) at=$&tc
+  meas tran drb find v(xsbdi.xs0.dr) at=$&tc
+  meas tran dsb find vdsat at=$&tc
+  meas tran qq integ imc from=$&ts to=$&tq
+  let tp = ts - 1e-6
+  meas tran ip avg imc from=$&tp to=$&ta
+  meas tran ib find v(ibh0) at=$&ts
+  meas tran de avg v(d0) from=$&ts to=$&tq
+  meas tran dcm avg v(detcom) from=$&ts to=$&tq
+  let sw_$c = va - vb
+  let q_$c = qq
+  let r_$c = 100 * (1 - qq / (ip * tint))
+  let ib_$c = ib * 1e-6
+  let xa_$c = xa
+  let xb_$c = xb
+  let mm_$c = 1e3 * (drb - xb - dsb)
+  let de_$c = 1e6 * (de - dcm)
+  let dd_$c = de
+end
+
+let cl = q_lo100_40 / sw_lo100_40
+let ch = q_hi1000_400 / sw_hi1000_400
+let v1 = 1e12 * cl
+let v2 = 1e12 * ch
+echo "c_int_low_pf = $&v1"
+echo "c_int_high_pf = $&v2"
+
+* zero signal right after the background sub-frame: INT's droop against Ibg
+foreach c lo50 lo100
+  let v1 = 1e9 * ib_{$c}_0
+  let v2 = 100 * sw_{$c}_0 * cl / (ib_{$c}_0 * tint)
+  echo "ibg_{$c}_na = $&v1"
+  echo "dark_{$c}_pct = $&v2"
+end
+foreach c hi500 hi1000
+  let v1 = 1e9 * ib_{$c}_0
+  let v2 = 100 * sw_{$c}_0 * ch / (ib_{$c}_0 * tint)
+  echo "ibg_{$c}_na = $&v1"
+  echo "dark_{$c}_pct = $&v2"
+end
+
+* ramp loss: charge through MC over the window against the current it carried just
+* before it, with the drain on VDUMP at INT's starting level
+let v1 = 100 - r_lo100_40
+echo "q_inj_low_pct = $&v1"
+let v1 = 100 - r_lo50_40
+echo "q_inj_low50_pct = $&v1"
+let v1 = 100 - r_hi1000_400
+echo "q_inj_high_pct = $&v1"
+let v1 = 100 - r_hi500_400
+echo "q_inj_high500_pct = $&v1"
+
+* signal steps at the highest background, against the step's photocurrent
+let v1 = 100 * (q_lo100_40 - q_lo100_0) / (40e-9 * tint)
+echo "step_low_pct = $&v1"
+let v1 = 100 * (q_lo100_5 - q_lo100_0) / (5e-9 * tint)
+echo "step_low_5n_pct = $&v1"
+let v1 = 100 * (q_lo100_40 - q_lo100_5) / (35e-9 * tint)
+echo "step_low_5to40_pct = $&v1"
+let v1 = 100 * (q_hi1000_400 - q_hi1000_0) / (0.4e-6 * tint)
+echo "step_high_pct = $&v1"
+let v1 = 100 * (q_hi1000_50 - q_hi1000_0) / (50e-9 * tint)
+echo "step_high_50n_pct = $&v1"
+let v1 = 100 * (q_hi1000_400 - q_hi1000_50) / (350e-9 * tint)
+echo "step_high_50to400_pct = $&v1"
+
+* MI's drain at 1.4 uA while integrating, in UT
+let v1 = (xa_hi1000_400 - dd_hi1000_400) / (8.617e-5 * (v(p_temp)[0] + 273.15))
+echo "mi_vds_hi1000_400_ut = $&v1"
+
+foreach c lo50_40 lo100_5 lo100_40 hi500_400 hi1000_50 hi1000_400
+  let v1 = sw_$c
+  echo "int_swing_{$c}_v = $&v1"
+end
+foreach c lo100_0 lo100_40 hi1000_0 hi1000_400
+  let v1 = xa_$c
+  let v2 = xb_$c
+  let v3 = mm_$c
+  let v4 = de_$c
+  echo "x0_start_{$c}_v = $&v1"
+  echo "x0_end_{$c}_v = $&v2"
+  echo "mc_margin_{$c}_mv = $&v3"
+  echo "d0_err_{$c}_uv = $&v4"
+end
 .endc
+
 .end

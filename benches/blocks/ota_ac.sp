@@ -7,7 +7,7 @@
 Vdd  vdd  0 {vdd}
 Vddb vddb 0 {vdd}
 Iref 0 ibias 1u
-XB ibias vbp vcp vcn vcs vddb 0 bias
+XB ibias vbp vcp vcn vcs vcm vpre vddb 0 bias
 Vp inp 0 dc 0.35 ac 1
 Vtgt tgt 0 0.7
 Eerr e 0 out tgt 1000
@@ -52,7 +52,7 @@ foreach vt 0.45 0.70 0.95
   let vcn1 = v(vcn)
   let vbp1 = v(vbp)
   let vcsg = v(vddb) - v(vcs)
-  let cin = @m.xo.xm2.msky130_fd_pr__pfet_01v8[cgg]*1e15
+  let cin = @m.xo.xm2.msky130_fd_pr__pfet_01v8_hvt[cgg]*1e15
   if $vt = 0.70
     echo "vcp_v = $&vcp1"
     echo "vcn_v = $&vcn1"

@@ -1,10 +1,10 @@
-* ota_noise -- bias + ota: input-referred noise density at 10 kHz, 100 kHz and 1 MHz, OUT at 0.70 V
+* ota_noise -- bias + ota: input-referred noise density from 1 Hz to 1 MHz, OUT at 0.70 V
 * OUT held by a DC servo on INN (noiseless, open above about 0.01 Hz); noise input is the INP
 * source. Bias noise (VBP, VCN, VCP) is included. Sparse solver (KLU breaks .noise).
 Vdd  vdd  0 {vdd}
 Vddb vddb 0 {vdd}
 Iref 0 ibias 1u
-XB ibias vbp vcp vcn vcs vddb 0 bias
+XB ibias vbp vcp vcn vcs vcm vpre vddb 0 bias
 Vp inp 0 dc 0.35 ac 1
 Vtgt tgt 0 0.7
 Eerr e 0 out tgt 1000
@@ -17,12 +17,18 @@ Cw out 0 50f
 set num_threads=1
 set sqrnoise
 op
-noise v(out) vp dec 10 1k 10meg
+noise v(out) vp dec 10 1 10meg
 setplot noise1
 let en = sqrt(inoise_spectrum)*1e9
-let e10k = en[10]
-let e100k = en[20]
-let e1m = en[30]
+let e1 = en[0]
+let e100 = en[20]
+let e1k = en[30]
+let e10k = en[40]
+let e100k = en[50]
+let e1m = en[60]
+echo "en_1_nv = $&e1"
+echo "en_100_nv = $&e100"
+echo "en_1k_nv = $&e1k"
 echo "en_10k_nv = $&e10k"
 echo "en_100k_nv = $&e100k"
 echo "en_1m_nv = $&e1m"

@@ -1,66 +1,74 @@
-* sbdi_loop_est -- SBDI loop estimate: bias + ota + one injection device + detector model
-* MI: nfet_01v8_lvt W1 L1, drain at 1.0 V, source on D; gate from OTAO through a select
-* transmission gate and 50 fF of wire. D goes to INN through an osel transmission gate.
-* Detector (diode-less): 100 kohm || 1 pF || DC current from D to the 0.35 V common.
-* Loop broken at the MI gate: DC closed through a 1e12 H choke, AC injected through 1 F;
-* T = -V(ret)/V(g). The OTA-side node keeps a 5 fF stand-in for the MI gate it no longer sees.
-* Exact above a few Hz (the gate node is capacitive only). Runs at 50 nA, then 0.5 uA.
-Vdd  vdd  0 {vdd}
-Vddb vddb 0 {vdd}
-Iref 0 ibias 1u
-XB ibias vbp vcp vcn vcs vddb 0 bias
-Vcom com 0 0.35
-Vp inp 0 0.35
-XO inp inn otao vbp vcp vcn vdd 0 ota
-* gsel transmission gate (on) and wire
-XTGN otao vdd ret 0   sky130_fd_pr__nfet_01v8 W=1 L=0.15
-XTGP otao 0   ret vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
-Cw ret 0 50f
-Cmig ret 0 5f
-* break
-Lb ret g 1e12
-Cb g inj 1
-Vinj inj 0 dc 0 ac 1
-* injection device and detector node
-Vdr dmi 0 1.0
-XMI dmi g d 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=1
-Rd d com 100k
-Cd d com 1p
-Idet d com 50n
-* WIRE-EST style estimate of the D_k route in this bench
-Cwd d 0 50f
-* osel transmission gate (on) from D to INN
-XOSN d vdd inn 0   sky130_fd_pr__nfet_01v8 W=1 L=0.15
-XOSP d 0   inn vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
+sbdi_loop_est: loop gain of the injection loop through the sbdi block, detector 0 at 50 nA and 0.5 uA
+* The loop is broken at OTAO: the OTA drives a second sbdi in the same state, so it keeps its
+* real load (gsel, the gate hold capacitor, wire), while the sbdi under test takes the
+* injected signal on its OTAO pin. DC is closed through a 1e12 H choke, AC enters through
+* 1 F; T = -V(oo)/V(ot). A loop gain more than 20 deg from 0 at 0.1 Hz reads pm_deg = -999.
+
+.include $ROOT/benches/lib/detector.spice
+
+VDD VDD 0 {vdd}
+VDUMP VDUMP 0 1.3
+Iref 0 IBIAS 1u
+VON ON 0 {vdd}
+VZ ZERO 0 0
+Vref vrefn 0 0.35
+Rcom vrefn DETCOM 1k
+Xdet0 D0 DETCOM ph0 detector
+Vph0 ph0 0 0.05
+* detectors 1 to 3 and the load's detectors held apart from the common, so that no
+* current of theirs flows through it
+VDH DH 0 0.35
+
+XBIAS IBIAS VBP VCP VCN VCS VCM VPRE VDD 0 bias
+XOTA DETCOM INN oo VBP VCP VCN VDD 0 ota
+XSBDI D0 DH DH DH INN ot INT SKB VDUMP ON ZERO ZERO ZERO ZERO VCM VDD 0 sbdi
+VINT INT 0 1.3
+RSKB SKB 0 1e12
+
+* the OTA's own load: a second sbdi in the same state
+XLOAD DH DH DH DH INL oo INL2 SKL VDUMP ON ZERO ZERO ZERO ZERO VCM VDD 0 sbdi
+VINL2 INL2 0 1.3
+RINL INL 0 1e12
+RSKL SKL 0 1e12
+
+Lb oo ot 1e12
+Cb ot inj 1
+Vinj inj 0 DC 0 AC 1
+
 .control
-set num_threads=1
-foreach id 50n 500n
-  alter idet dc = $id
+set noaskquit
+foreach id 0.05 0.5
+  alter vph0 dc = $id
   op
-  let votao = v(otao)
-  let vd = v(d)
-  set otaos = "$&votao"
-  echo "op $id otao=$&votao d=$&vd"
-  ac dec 40 10 100meg
-  let t = -v(ret)/v(g)
+  let vo = v(oo)
+  set otaos = "$&vo"
+  ac dec 40 0.1 100meg
+  let t = -v(oo)/v(ot)
   let tdb = db(t)
   let tph = 180*cph(t)/pi
   meas ac fc when tdb=0
   meas ac phc find tph when tdb=0
+  meas ac phl find tph at=0.1
   meas ac t1k find tdb at=1e3
   let pm = 180 + phc
-  if $id = 50n
+  if abs(phl) gt 20
+    let pm = -999
+  end
+  if $id = 0.05
+    echo "phase_deg_0hz1_50n = $&phl"
     echo "pm_deg_50n = $&pm"
-    echo "otao_v_50n = $otaos"
     echo "fc_hz_50n = $&fc"
     echo "loopgain_db_1k_50n = $&t1k"
+    echo "otao_v_50n = $otaos"
   else
+    echo "phase_deg_0hz1_500n = $&phl"
     echo "pm_deg_500n = $&pm"
-    echo "otao_v_500n = $otaos"
     echo "fc_hz_500n = $&fc"
     echo "loopgain_db_1k_500n = $&t1k"
+    echo "otao_v_500n = $otaos"
   end
   destroy all
 end
 .endc
+
 .end
