@@ -23,12 +23,12 @@ Vph0 ph0 0 {isig*1e6}
 Vph1 ph1 0 {isig*1e6}
 Vph2 ph2 0 {isig*1e6}
 Vph3 ph3 0 {isig*1e6}
-X1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t1} hi=0 det=0 sk=0
-X2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t2} hi=0 det=0 sk=0
-X3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t3} hi=1 det=0 sk=0
-X4 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t4} hi=0 det=0 sk=0
+X1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t1} hi=0 det=0 sk=0
+X2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t2} hi=0 det=0 sk=0
+X3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t3} hi=1 det=0 sk=0
+X4 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t4} hi=0 det=0 sk=0
 
-.tran 20n {tstop}
+.tran {tstep} {tstop} 0 {tmax}
 .control
 save v(xcell.int) v(xcell.xint.pl) p_t2 p_t4 p_tskimend_lo p_trso p_tint
 run

@@ -1,20 +1,14 @@
 Lewskim inl bench: integration nonlinearity and full signal, both ranges
-* Low range at its highest background (100 nA), eight sub-frames with signal steps of
-* 5 to 40 nA; then high range at 1 uA with steps of 0.05 to 0.4 uA. The detectors are
-* read in turn (D0..D3, two measured frames a range: a, c; steps 4 1 2 3, then 8 5 6 7). Each range starts with a
-* background frame that gives the calibration DAC each detector's Ibg (ICAL = 10 Ibg) and
-* one skimming warm-up frame (not measured), so the measured frames run in steady state:
-* the first memorize after an idle background frame starts with the mirror's gate run
-* down, which is a start-up effect, not a nonlinearity (doc/design-notes.md).
-* Second review, case 1: between the low range's frames a and c sits a high-range sub-frame,
-* so detector 0's top step (40 nA, 0.545 V) is the first integration after a high-to-low
-* RANGE change, with the 7.92 pF plate coming from VSS. range_change_mv is that point's
-* distance from the line through the other seven (OUT, mV).
-* OUT is read while HOLD holds the sample (5 us into the next sub-frame); INL is the
-* largest distance from the least-squares line of OUT against the signal, in % of the
-* 0.6 V swing. full_signal_v is INT's swing over the 12 us at the top step.
-* Prints: inl_pct x2 and full_signal_v x2 (low, high), out_swing_v x2, range_change_mv;
-* transfer.txt.
+* Low range at its highest background (100 nA) with signal steps of 5 to 40 nA, then the
+* high range at 1 uA with steps of 0.05 to 0.4 uA. Each range runs a background frame, one
+* skimming warm-up frame that is not measured (the first sub-frame after calibration is
+* judged by the skim, dark and frames benches, so this figure is the steady state), and two
+* measured frames a and c (steps 4 1 2 3, then 8 5 6 7 on detectors 0 to 3). Between the low
+* range's frames a and c sits an idle high-range sub-frame, so detector 0's top step is the
+* first integration after a high-to-low RANGE change (range_change_mv, its distance from
+* the line through the other seven points). OUT is read while HOLD holds each sample, 5 us
+* into the next sub-frame; inl_pct is the largest distance from the least-squares line of
+* OUT against signal, in % of 0.6 V; full_signal_v is INT's fall over 12 us at the top step.
 .include $ROOT/benches/lib/timing.spice
 .include $ROOT/benches/lib/phases.spice
 .include $ROOT/benches/lib/cell_env.spice
@@ -32,6 +26,8 @@ Lewskim inl bench: integration nonlinearity and full signal, both ranges
 .param t_hc = {t_ha + 4*tsub_hi}
 .param tstop = {t_hc + 4*tsub_hi + 6u}
 Vp_tla p_tla 0 {t_la}
+Vp_steplo p_steplo 0 {step_lo}
+Vp_stephi p_stephi 0 {step_hi}
 Vp_tlc p_tlc 0 {t_lc}
 Vp_tha p_tha 0 {t_ha}
 Vp_thc p_thc 0 {t_hc}
@@ -48,44 +44,44 @@ Vph2 ph2 0 PWL(0 {ul} {t_lw} {ul} {t_lw+tr} {ul+6*sl} {t_la} {ul+6*sl} {t_la+tr}
 Vph3 ph3 0 PWL(0 {ul} {t_lw} {ul} {t_lw+tr} {ul+7*sl} {t_la} {ul+7*sl} {t_la+tr} {ul+3*sl} {t_lc} {ul+3*sl} {t_lc+tr} {ul+7*sl}
 + {t_hb} {ul+7*sl} {t_hb+tr} {uh} {t_hw} {uh} {t_hw+tr} {uh+7*sh} {t_ha} {uh+7*sh} {t_ha+tr} {uh+3*sh} {t_hc} {uh+3*sh} {t_hc+tr} {uh+7*sh})
 
-Xlb0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_lb} hi=0 det=0 sk=0 integ=0 calm=1
-Xlb1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_lb+tsub_lo} hi=0 det=1 sk=0 integ=0 calm=1
-Xlb2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_lb+2*tsub_lo} hi=0 det=2 sk=0 integ=0 calm=1
-Xlb3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_lb+3*tsub_lo} hi=0 det=3 sk=0 integ=0 calm=1
-Xlw0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_lw} hi=0 det=0
-Xlw1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_lw+tsub_lo} hi=0 det=1
-Xlw2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_lw+2*tsub_lo} hi=0 det=2
-Xlw3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_lw+3*tsub_lo} hi=0 det=3
-Xla0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_la} hi=0 det=0
-Xla1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_la+tsub_lo} hi=0 det=1
-Xla2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_la+2*tsub_lo} hi=0 det=2
-Xla3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_la+3*tsub_lo} hi=0 det=3
+Xlb0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lb} hi=0 det=0 sk=0 integ=0 calm=1
+Xlb1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lb+tsub_lo} hi=0 det=1 sk=0 integ=0 calm=1
+Xlb2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lb+2*tsub_lo} hi=0 det=2 sk=0 integ=0 calm=1
+Xlb3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lb+3*tsub_lo} hi=0 det=3 sk=0 integ=0 calm=1
+Xlw0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lw} hi=0 det=0
+Xlw1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lw+tsub_lo} hi=0 det=1
+Xlw2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lw+2*tsub_lo} hi=0 det=2
+Xlw3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lw+3*tsub_lo} hi=0 det=3
+Xla0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_la} hi=0 det=0
+Xla1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_la+tsub_lo} hi=0 det=1
+Xla2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_la+2*tsub_lo} hi=0 det=2
+Xla3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_la+3*tsub_lo} hi=0 det=3
 * high-range idle sub-frame between frames a and c: RANGE high, then low again (case 1)
-Xpre s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_pre} hi=1 det=3 sk=0 integ=0
-Xlc0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_lc} hi=0 det=0
-Xlc1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_lc+tsub_lo} hi=0 det=1
-Xlc2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_lc+2*tsub_lo} hi=0 det=2
-Xlc3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_lc+3*tsub_lo} hi=0 det=3
-Xhb0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_hb} hi=1 det=0 sk=0 integ=0 calm=1
-Xhb1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_hb+tsub_hi} hi=1 det=1 sk=0 integ=0 calm=1
-Xhb2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_hb+2*tsub_hi} hi=1 det=2 sk=0 integ=0 calm=1
-Xhb3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_hb+3*tsub_hi} hi=1 det=3 sk=0 integ=0 calm=1
-Xhw0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_hw} hi=1 det=0
-Xhw1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_hw+tsub_hi} hi=1 det=1
-Xhw2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_hw+2*tsub_hi} hi=1 det=2
-Xhw3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_hw+3*tsub_hi} hi=1 det=3
-Xha0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_ha} hi=1 det=0
-Xha1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_ha+tsub_hi} hi=1 det=1
-Xha2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_ha+2*tsub_hi} hi=1 det=2
-Xha3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_ha+3*tsub_hi} hi=1 det=3
-Xhc0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_hc} hi=1 det=0
-Xhc1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_hc+tsub_hi} hi=1 det=1
-Xhc2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_hc+2*tsub_hi} hi=1 det=2
-Xhc3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_hc+3*tsub_hi} hi=1 det=3
+Xpre s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_pre} hi=1 det=3 sk=0 integ=0
+Xlc0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lc} hi=0 det=0
+Xlc1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lc+tsub_lo} hi=0 det=1
+Xlc2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lc+2*tsub_lo} hi=0 det=2
+Xlc3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lc+3*tsub_lo} hi=0 det=3
+Xhb0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hb} hi=1 det=0 sk=0 integ=0 calm=1
+Xhb1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hb+tsub_hi} hi=1 det=1 sk=0 integ=0 calm=1
+Xhb2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hb+2*tsub_hi} hi=1 det=2 sk=0 integ=0 calm=1
+Xhb3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hb+3*tsub_hi} hi=1 det=3 sk=0 integ=0 calm=1
+Xhw0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hw} hi=1 det=0
+Xhw1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hw+tsub_hi} hi=1 det=1
+Xhw2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hw+2*tsub_hi} hi=1 det=2
+Xhw3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hw+3*tsub_hi} hi=1 det=3
+Xha0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_ha} hi=1 det=0
+Xha1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_ha+tsub_hi} hi=1 det=1
+Xha2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_ha+2*tsub_hi} hi=1 det=2
+Xha3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_ha+3*tsub_hi} hi=1 det=3
+Xhc0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hc} hi=1 det=0
+Xhc1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hc+tsub_hi} hi=1 det=1
+Xhc2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hc+2*tsub_hi} hi=1 det=2
+Xhc3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hc+3*tsub_hi} hi=1 det=3
 
-.tran 20n {tstop}
+.tran {tstep} {tstop} 0 {tmax}
 .control
-save v(out) v(xcell.int) v(xcell.hold) p_tsub_lo p_tsub_hi p_tskimend_lo p_tskimend_hi p_trso p_tint p_tla p_tlc p_tha p_thc
+save v(out) v(xcell.int) v(xcell.hold) p_steplo p_stephi p_tsub_lo p_tsub_hi p_tskimend_lo p_tskimend_hi p_trso p_tint p_tla p_tlc p_tha p_thc
 run
 set wr_singlescale
 set wr_vecnames
@@ -100,13 +96,13 @@ while r < 2
     let t0c = v(p_tlc)[0]
     let tsub = v(p_tsub_lo)[0]
     let tis = v(p_tskimend_lo)[0] + v(p_trso)[0]
-    let step = 5n
+    let step = v(p_steplo)[0]
   else
     let t0 = v(p_tha)[0]
     let t0c = v(p_thc)[0]
     let tsub = v(p_tsub_hi)[0]
     let tis = v(p_tskimend_hi)[0] + v(p_trso)[0]
-    let step = 50n
+    let step = v(p_stephi)[0]
   end
   let x = vector(8)
   let y = vector(8)

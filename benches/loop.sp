@@ -1,60 +1,82 @@
 Lewskim loop bench: SBDI loop gain and phase margin at the lowest background of each range
-* The loop is opened for AC at OTAO by a Middlebrook voltage probe between the OTA's
-* output (a) and the injection side (b); the OTA's output impedance (its compensation
-* capacitor) is far below the gate load's, so T = -v(a)/v(b). The OTA, bias, SBDI and
-* integrator are wired as in lewskim_cell, with the probe in the OTAO net; the skimmer is
-* off (its SKB path open). Detector 0 selected, drain steered to INT, RST on; detector
-* current 50 nA (low range) and 0.5 uA (high range); DETCOM through 1 kohm.
-* gbw_hz: unity-gain frequency of the OTA's own gain with its load, v(a)/(v(dsense)-v(d0)).
-* Prints: pm_deg x2, loop_fu_hz x2, gbw_hz x2, otao_v x2.
-.include $ROOT/benches/lib/common.spice
+* The whole cell with static controls: detector 0 selected, its drain steered to INT with
+* RST closed, the skimmer idle under PRESET, DETCOM through 1 kohm. The loop is left whole:
+* an AC source in series with the DSENSE wire drives the OTA's (+) input, and with D_0's
+* closed-loop response H = (v(d0) - v(detcom))/v(sense), the loop gain is T = H/(1 - H).
+* T must start within 20 deg of 0 deg, else the loop is inverted or broken and the run fails.
+* gbw_hz is the OTA's own unity-gain frequency in the loop, v(otao)/(v(dsense) - v(inn)).
+* otao_v is printed at 50 nA and 1.4 uA through MI (the ends of its range) and at each margin.
+.include $ROOT/benches/lib/timing.spice
+.include $ROOT/benches/lib/cell_env.spice
+.param sense_ac = 1
 .param iph = 50n rng = 0
-Vdd VDD 0 {vdd}
-Vrst VRST 0 {vrst}
-Vdump VDUMP 0 {vrst}
-Vgpark VGPARK 0 {rng ? vgp_hi : vgp_lo}
-Iref 0 IBIAS {iref}
-Vsel0 SEL0 0 {vdd}
-Vsel1 SEL1 0 0
-Vsel2 SEL2 0 0
-Vsel3 SEL3 0 0
-Vsteer STEER 0 {vdd}
-Vrstc RST 0 {vdd}
-Vrange RANGE 0 {rng*vdd}
+
+VlSEL0 lSEL0 0 {vdd}
+VlSEL1 lSEL1 0 0
+VlSEL2 lSEL2 0 0
+VlSEL3 lSEL3 0 0
+VlCAL lCAL 0 0
+VlPHI1 lPHI1 0 0
+VlPHI2 lPHI2 0 0
+VlSKIM lSKIM 0 0
+VlPRESET lPRESET 0 {vdd}
+VlRST lRST 0 {vdd}
+VlSTEER lSTEER 0 {vdd}
+VlSH lSH 0 {vdd}
+VlRANGE lRANGE 0 {rng*vdd}
+VlRSEL lRSEL 0 {vdd}
+VlCALM lCALM 0 0
 Vph0 ph0 0 {iph*1e6}
 Vph1 ph1 0 {iph*1e6}
 Vph2 ph2 0 {iph*1e6}
 Vph3 ph3 0 {iph*1e6}
-Xbias IBIAS VBP VCP VCN VCS VDD 0 bias
-Xota DSENSE INN OTAA VBP VCP VCN VDD 0 ota
-Vprobe OTAB OTAA DC 0 AC 1
-Xsbdi D0 D1 D2 D3 INN OTAB INT SKB VGPARK VDUMP SEL0 SEL1 SEL2 SEL3 STEER VDD 0 sbdi
-Xint INT RANGE RST VRST VDD 0 integrator
-Rskb SKB 0 1e12
 
 .control
-save v(otaa) v(otab) v(d0) v(dsense)
+* loop counters live in the const plot, which outlasts every analysis
 let r = 0
+save v(xcell.otao) v(xcell.inn) v(d0) v(detcom) v(dsense)
+alterparam iph = 1.4u
+alterparam rng = 1
+reset
+op
+let vo = v(xcell.otao)
+echo "otao_v = $&vo"
 while r < 2
-  if r = 1
+  if r = 0
+    alterparam iph = 50n
+    alterparam rng = 0
+  else
     alterparam iph = 0.5u
     alterparam rng = 1
-    reset
   end
+  reset
   op
-  let vo = v(otaa)
+  let vo = v(xcell.otao)
   echo "otao_v = $&vo"
-  ac dec 40 100 100meg
-  let t = -v(otaa)/v(otab)
+  ac dec 40 0.1 100meg
+  let h = (v(d0) - v(detcom))/(v(dsense) - v(detcom))
+  let t = h/(1 - h)
   let tdb = db(t)
   let tph = 180/pi*cph(t)
+  let ph0 = tph[0]
+  if abs(ph0) gt 20
+    echo "loop: the loop gain starts at $&ph0 deg, not near 0 deg: inverted or broken loop"
+    quit 1
+  end
   meas ac fu when tdb=0 fall=1
   meas ac phu find tph at=$&fu
   let pm = 180 + phu
-  let pmw = pm - 360*floor(pm/360)
-  echo "pm_deg = $&pmw"
+  if pm lt 0
+    echo "loop: phase margin $&pm deg is below 0 deg"
+    quit 1
+  end
+  if pm gt 180
+    echo "loop: phase margin $&pm deg is above 180 deg"
+    quit 1
+  end
+  echo "pm_deg = $&pm"
   echo "loop_fu_hz = $&fu"
-  let a = v(otaa)/(v(dsense) - v(d0))
+  let a = v(xcell.otao)/(v(dsense) - v(xcell.inn))
   let adb = db(a)
   meas ac fg when adb=0 fall=1
   echo "gbw_hz = $&fg"

@@ -3,8 +3,8 @@ Lewskim power bench: supply power averaged over a frame, tt
 * 125 us a sub-frame) at 75 nA background and 20 nA signal. Power is taken over the
 * second frame: VDD times (I(VDD) less the column load's 1 uA) plus VDD times IBIAS.
 * VDDSK, VDUMP, VRST and ICAL carry only skimmed, detector, integrated and calibration
-* current, which the specification excludes.
-* Prints: power_uw; idd_ua (average VDD current without the column load).
+* current there, which the specification excludes. power_idle_uw is the background frame's,
+* with the preset's sink current from VDDSK counted.
 .include $ROOT/benches/lib/timing.spice
 .include $ROOT/benches/lib/phases.spice
 .include $ROOT/benches/lib/cell_env.spice
@@ -18,18 +18,18 @@ Vph0 ph0 0 PWL(0 {bg*1e6} {t_f} {bg*1e6} {t_f+tr} {(bg+sig)*1e6})
 Vph1 ph1 0 PWL(0 {bg*1e6} {t_f} {bg*1e6} {t_f+tr} {(bg+sig)*1e6})
 Vph2 ph2 0 PWL(0 {bg*1e6} {t_f} {bg*1e6} {t_f+tr} {(bg+sig)*1e6})
 Vph3 ph3 0 PWL(0 {bg*1e6} {t_f} {bg*1e6} {t_f+tr} {(bg+sig)*1e6})
-Xb0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_b} hi=0 det=0 sk=0 integ=0 calm=1
-Xb1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_b+tsub_lo} hi=0 det=1 sk=0 integ=0 calm=1
-Xb2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_b+2*tsub_lo} hi=0 det=2 sk=0 integ=0 calm=1
-Xb3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_b+3*tsub_lo} hi=0 det=3 sk=0 integ=0 calm=1
-Xf0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_f} hi=0 det=0
-Xf1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_f+tsub_lo} hi=0 det=1
-Xf2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_f+2*tsub_lo} hi=0 det=2
-Xf3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0={t_f+3*tsub_lo} hi=0 det=3
+Xb0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_b} hi=0 det=0 sk=0 integ=0 calm=1
+Xb1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_b+tsub_lo} hi=0 det=1 sk=0 integ=0 calm=1
+Xb2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_b+2*tsub_lo} hi=0 det=2 sk=0 integ=0 calm=1
+Xb3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_b+3*tsub_lo} hi=0 det=3 sk=0 integ=0 calm=1
+Xf0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f} hi=0 det=0
+Xf1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+tsub_lo} hi=0 det=1
+Xf2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+2*tsub_lo} hi=0 det=2
+Xf3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+3*tsub_lo} hi=0 det=3
 
-.tran 20n {tstop}
+.tran {tstep} {tstop} 0 {tmax}
 .control
-save i(vdd) v(vdd) p_tf p_tsub_lo p_icol p_iref
+save i(vdd) v(vdd) i(vddsk) p_tf p_tsub_lo p_icol p_iref
 run
 let ta = v(p_tf)[0]
 let tb = ta + 4*v(p_tsub_lo)[0]
@@ -41,5 +41,11 @@ let p = 1e6*(vddv*iddn + vddv*v(p_iref)[0])
 let iua = 1e6*iddn
 echo "power_uw = $&p"
 echo "idd_ua = $&iua"
+* idle: the background frame, where VDDSK feeds the preset's sink and not a skimmed current
+let tc = ta - 4*v(p_tsub_lo)[0]
+meas tran iddi avg i(vdd) from=$&tc to=$&ta
+meas tran iski avg i(vddsk) from=$&tc to=$&ta
+let pi = 1e6*(vddv*(-iddi - v(p_icol)[0] + v(p_iref)[0]) - vddv*iski)
+echo "power_idle_uw = $&pi"
 .endc
 .end

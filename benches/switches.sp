@@ -6,7 +6,7 @@ Lewskim switches bench: on-resistance of every switch on INT, 0.5 to 1.3 V (R4)
 *   sh    INT to HOLD (sample_hold, SH high): INT at V, 1 uA out of HOLD
 *   rst   VRST to INT (integrator, RST high): it only ever closes onto VRST, so VRST is swept
 *         over its own range, 1.1 to 1.3 V, with 1 uA out of INT; and large-signal from INT
-*         at 0.65 V (the bottom of a full swing) to VRST at 1.2 V: rst_reff_kohm
+*         at 0.68 V (the bottom of a full swing) to VRST at 1.3 V: rst_reff_kohm
 *   rng   the 7.92 pF's bottom plate to VSS (integrator, RANGE high): 1 uA into the plate
 *   pc    VRST to the plate (integrator, RANGE low, RST high: the second review's case 1
 *         precharge): 1 uA out of the plate, VRST over 1.1 to 1.3 V
@@ -16,11 +16,12 @@ Lewskim switches bench: on-resistance of every switch on INT, 0.5 to 1.3 V (R4)
 Vdd VDD 0 {vdd}
 Vz ZERO 0 0
 Von ON 0 {vdd}
-* dsel: detector 0 selected and steered; MI's gate (via gsel) at VDD; 1 uA drawn from D0
+* dsel: detector 0 selected and steered, MI's gate at VDD through gsel, 1 uA drawn from D0
 Vint1 INT1 0 {vlev}
-Xs1 D01 DX DX DX INN1 ON INT1 SKB1 ZERO VDUMP1 ON ZERO ZERO ZERO ON VDD 0 sbdi
+Xs1 D01 DX DX DX INN1 ON INT1 SKB1 VDUMP1 ON ZERO ZERO ZERO ON VCM1 VDD 0 sbdi
 Vdx DX 0 0.35
-Vdump1 VDUMP1 0 1.2
+Vdump1 VDUMP1 0 1.3
+Vcm1 VCM1 0 1.2
 Isink1 D01 0 1u
 Rinn1 INN1 0 1e12
 Rskb1 SKB1 0 1e12
@@ -34,16 +35,16 @@ Xi3 INT3 ZERO ON VR3 VDD 0 integrator
 Ii3 INT3 0 1u
 * rng and pc: plate of the 7.92 pF: RANGE high (1 uA into the plate), RANGE low + RST (1 uA out)
 Vi4 INT4 0 0.9
-Vr4 VR4 0 1.2
+Vr4 VR4 0 1.3
 Xi4 INT4 ON ZERO VR4 VDD 0 integrator
 Ipl4 0 xi4.pl 1u
 Vr5 VR5 0 {vrl}
 Vi5 INT5 0 {vrl}
 Xi5 INT5 ZERO ON VR5 VDD 0 integrator
 Ipl5 xi5.pl 0 1u
-* RST large-signal: INT held at 0.65 V, VRST at 1.2 V
-Vr6 VR6 0 1.2
-Vi6 INT6 0 0.65
+* RST large-signal: INT held at the bottom of a full swing, VRST at 1.3 V
+Vr6 VR6 0 1.3
+Vi6 INT6 0 0.68
 Xi6 INT6 ZERO ON VR6 VDD 0 integrator
 
 .control
@@ -73,7 +74,7 @@ while k < 3
   let k = k + 1
 end
 let rrng = v(xi4.pl)/1u/1e3
-let reff = (1.2 - 0.65)/abs(i(vr6))/1e3
+let reff = (1.3 - 0.68)/abs(i(vr6))/1e3
 let w1 = vecmax(rdsel)
 let w2 = vecmax(rsh)
 let w3 = vecmax(rrst)

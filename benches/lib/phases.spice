@@ -1,20 +1,13 @@
-* Control phases for the Lewskim cell, built from benches/lib/timing.spice.
-* Stand-in for the phase sequencer (a later issue) in the transistor benches.
-*
+* Control phases of the Lewskim cell from timing.spice: a stand-in for the sequencer.
 * Each `subframe` instance draws the windows of one sub-frame (one detector, one range)
-* as currents into summing nodes; `phase_drivers` turns each sum into a clean 0/vdd logic
-* level (sum clipped to vdd, so back-to-back windows of the same line join without a glitch).
-* A deck lists its sub-frames in time order, each on the same summing nodes:
-*   Xsf1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm subframe t0=1u hi=0 det=0
-* Defaults: a skimming sub-frame; the calibration DAC (cell_env.spice) drives ICAL = 10 Ibg
-*        of the selected detector while CAL is closed.
-* sk=0 integ=0 calm=1: a background sub-frame: the skimmer idles (no CAL, PHI1, PHI2, SKIM)
-*        and nothing is integrated (no STEER); the calibration DAC samples the selected
-*        detector's current over the last tcalm of its skim window (CALM), as the system's
-*        calibration would.
-* sk=0: skimmer off, the detector's whole current integrated (injection bench).
+* as currents into shared summing nodes, and `phase_drivers` clips each sum to a logic
+* level, so back-to-back windows of one line join without a glitch:
+*   Xsf1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0=1u hi=0 det=0
+* sk=0 integ=0 calm=1 is a background sub-frame: the skimmer idles under PRESET, nothing
+* is integrated, and the calibration source takes the detector's current over the last
+* tcalm of the skim window (CALM). sk=0 alone integrates the detector's whole current.
 
-.subckt subframe s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm
+.subckt subframe s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre
 + params: t0=1u hi=0 det=0 sk=1 integ=1 calm=0
 .param tm = {hi ? tmem_hi : tmem_lo}
 .param tf = {hi ? tfine_hi : tfine_lo}
@@ -29,31 +22,43 @@
 .param tg = {tf2 + tint}
 .param th2 = {tg + tsamp}
 .param tend = {th2 + tres}
-* select: the whole sub-frame, less the non-overlap
+
+* select over the whole sub-frame, less the non-overlap
 Isel0 0 s0 PWL(0 0 {t0} 0 {t0+tr} {(det==0)*vdd} {tend-tnov-tr} {(det==0)*vdd} {tend-tnov} 0)
 Isel1 0 s1 PWL(0 0 {t0} 0 {t0+tr} {(det==1)*vdd} {tend-tnov-tr} {(det==1)*vdd} {tend-tnov} 0)
 Isel2 0 s2 PWL(0 0 {t0} 0 {t0+tr} {(det==2)*vdd} {tend-tnov-tr} {(det==2)*vdd} {tend-tnov} 0)
 Isel3 0 s3 PWL(0 0 {t0} 0 {t0+tr} {(det==3)*vdd} {tend-tnov-tr} {(det==3)*vdd} {tend-tnov} 0)
-* memorize: CAL until SKIM has closed; PHI1 to the end of memorize; PHI2 to the end of fine
+
+* memorize: CAL until SKIM has closed, PHI1 to the end of memorize, PHI2 to the end of fine
 Ical 0 scal PWL(0 0 {t0} 0 {t0+tr} {sk*vdd} {td} {sk*vdd} {td+tr} 0)
 Iphi1 0 sphi1 PWL(0 0 {t0} 0 {t0+tr} {sk*vdd} {ta} {sk*vdd} {ta+tr} 0)
 Iphi2 0 sphi2 PWL(0 0 {t0} 0 {t0+tr} {sk*vdd} {tb} {sk*vdd} {tb+tr} 0)
-* skim from the end of hold until just after RST closes again
-Iskim 0 sskim PWL(0 0 {tc} 0 {tc+tr} {sk*vdd} {th2+tskoff} {sk*vdd} {th2+tskoff+tr} 0)
-* RST is open (rstb) from the end of skim to the fall of SH
-Irstb 0 srstb PWL(0 0 {te} 0 {te+tr} {vdd} {th2} {vdd} {th2+tr} 0)
-* integration window: the drain steered to INT (none in a background sub-frame)
+
+* skim from the end of hold until just after the drain is steered back to VDUMP, so that
+* X_k's step when the skimmer lets go is settled in the OTA's loop before the select falls
+Iskim 0 sskim PWL(0 0 {tc} 0 {tc+tr} {sk*vdd} {tg+tskoff} {sk*vdd} {tg+tskoff+tr} 0)
+
+* preset while the skimmer idles; it ends with the select, before the next memorize
+Ipre 0 spre PWL(0 0 {t0-tnov} 0 {t0-tnov+tr} {(1-sk)*vdd} {tend-tnov-tr} {(1-sk)*vdd} {tend-tnov} 0)
+
+* RST open (rstb) from the end of skim to just after the fall of SH
+Irstb 0 srstb PWL(0 0 {te} 0 {te+tr} {vdd} {th2+tsrst} {vdd} {th2+tsrst+tr} 0)
+
+* drain steered to INT for the integration window
 Isteer 0 ssteer PWL(0 0 {tf2} 0 {tf2+tr} {integ*vdd} {tg} {integ*vdd} {tg+tr} 0)
-* SH tracks from skim to 2 us after the drain is steered back
+
+* SH tracks from skim to tsamp after the drain is steered back
 Ish 0 ssh PWL(0 0 {tc} 0 {tc+tr} {vdd} {th2} {vdd} {th2+tr} 0)
-* range over the whole sub-frame (RANGE changes only in a reset gap)
+
+* RANGE changes only in a reset gap
 Irng 0 srng PWL(0 0 {t0} 0 {t0+tr} {hi*vdd} {tend} {hi*vdd} {tend+tr} 0)
-* background sub-frame: the calibration DAC samples the detector's current at the end of skim
+
+* background sub-frame: the calibration source samples at the end of skim
 Icalm 0 scalm PWL(0 0 {te-tcalm} 0 {te-tcalm+tr} {calm*vdd} {te-tr} {calm*vdd} {te} 0)
 .ends subframe
 
-.subckt phase_drivers s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm
-+ SEL0 SEL1 SEL2 SEL3 CAL PHI1 PHI2 SKIM RST STEER SH RANGE CALM
+.subckt phase_drivers s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre
++ lSEL0 lSEL1 lSEL2 lSEL3 lCAL lPHI1 lPHI2 lSKIM lRST lSTEER lSH lRANGE lCALM lPRESET
 * 1 ohm sums: a window's current of vdd amperes is vdd volts
 R0 s0 0 1
 R1 s1 0 1
@@ -68,17 +73,24 @@ R9 ssteer 0 1
 R10 ssh 0 1
 R11 srng 0 1
 R12 scalm 0 1
-B0 SEL0 0 V = min(vdd, v(s0))
-B1 SEL1 0 V = min(vdd, v(s1))
-B2 SEL2 0 V = min(vdd, v(s2))
-B3 SEL3 0 V = min(vdd, v(s3))
-B4 CAL 0 V = min(vdd, v(scal))
-B5 PHI1 0 V = min(vdd, v(sphi1))
-B6 PHI2 0 V = min(vdd, v(sphi2))
-B7 SKIM 0 V = min(vdd, v(sskim))
-B8 RST 0 V = vdd - min(vdd, v(srstb))
-B9 STEER 0 V = min(vdd, v(ssteer))
-B10 SH 0 V = min(vdd, v(ssh))
-B11 RANGE 0 V = min(vdd, v(srng))
-B12 CALM 0 V = min(vdd, v(scalm))
+R13 spre 0 1
+B0 lSEL0 0 V = min(vdd, v(s0))
+B1 lSEL1 0 V = min(vdd, v(s1))
+B2 lSEL2 0 V = min(vdd, v(s2))
+B3 lSEL3 0 V = min(vdd, v(s3))
+B4 lCAL 0 V = min(vdd, v(scal))
+B5 lPHI1 0 V = min(vdd, v(sphi1))
+B6 lPHI2 0 V = min(vdd, v(sphi2))
+B7 lSKIM 0 V = min(vdd, v(sskim))
+B8 lRST 0 V = vdd - min(vdd, v(srstb))
+B9 lSTEER 0 V = min(vdd, v(ssteer))
+B10 lSH 0 V = min(vdd, v(ssh))
+B11 lRANGE 0 V = min(vdd, v(srng))
+B12 lCALM 0 V = min(vdd, v(scalm))
+B13 lPRESET 0 V = min(vdd, v(spre))
 .ends phase_drivers
+
+* the one instance every phased deck uses; the row select stays on
+Xph s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre
++ lSEL0 lSEL1 lSEL2 lSEL3 lCAL lPHI1 lPHI2 lSKIM lRST lSTEER lSH lRANGE lCALM lPRESET phase_drivers
+VlRSEL lRSEL 0 {vdd}
