@@ -1,39 +1,140 @@
-Lewskim: cases from the second review of the plan
-==================================================
+Lewskim design review
+=====================
 
-The second review read the plan and the specification; nothing was simulated. Each case
-that held for the plan is entered here, briefly, with what was run to test it. The
-project's review table (``doc/review.md``) carries its row.
+The plan was reviewed before any circuit existed (R1 to R9), the first cut was reviewed
+after it ran at every corner (R10 to R17), and a second reading of the plan raised one more
+case. The table gives each finding's failing case, its severity, the fix, and the run that
+shows the fix. Severity is high where a row of the specification failed or would have,
+medium where a design budget or a review target was missed, and low otherwise.
 
-Case 1: the low range's floating capacitor plate
-------------------------------------------------
+Runs are ``signoff sim signoff/lewskim.toml BENCH --corner C --samples 0`` on the schematic
+at the five corners of the specification on 2026-12-22, unless another command is named;
+"block bench" is ``tools/blocksim`` on a deck in ``benches/blocks/``. Crossings are the
+same benches under ``benches/crossings.toml`` (``make crossings``).
 
-**The case.** In the low range the 7.92 pF capacitor hangs from INT by its top plate and its
-bottom plate floats, because the NMOS that grounds it is off. If the plate was left at VSS
-by a high-range reset, it follows INT down during a low-range integration. A full signal
-takes INT down 0.545 V, so the plate goes about 0.5 V below VSS. The "off" switch then
-conducts, the 7.92 pF loads INT again, and the reading falls short. What the plate picks up
-moves it back up, so later readings come out right. The output therefore depends on the
-range history.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
 
-**Did it hold?** Yes. The integrator, INT and sample-and-hold block bench
-(``benches/blocks/int_chain.sp``, tt) was run on a copy without a fix. A low-range
-full-signal integration right after a high-range reset gave 0.353 V at INT; the same
-integration after a low-range reset gave 0.374 V, a difference of -20.6 mV, and the plate
-reached -0.37 V.
-
-**Fix.** While RST is on in the low range, a small lvt PMOS (MPC in
-``cells/integrator.spice``) precharges the floating plate to VRST, not to VSS. The plate
-then falls with INT from VRST and stays at least 0.669 V above VSS. The two starts agree
-within 0.074 mV at every corner (int_chain). RANGE has to change at least 8 us before RST
-opens, so that the precharge can settle.
-
-**Kept as.** The project row ``range_history`` in ``signoff/lewskim.toml``, on the
-history bench (``benches/history.sp``). The skimmer is off, and detector 0 carries 40 nA.
-The bench runs a steady low-range integration, then a high-range sub-frame, then a
-low-range integration. Its figure is the second swing less the first. With the fix it is
-0 mV at tt (the precharge restores the same state), and the plate stays at or above
-0.672 V. The planted fault ``no_plate_precharge`` removes the precharge, which gives
--168.8 mV (history bench, tt, 2026-12-21). The inl bench also puts detector 0's top step
-right after a high-range sub-frame: 0.098 mV with the fix, 98.2 mV and a full signal of
-0.366 V without it.
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Run that shows it
+   * - R1
+     - One memory transistor cannot cover 50 nA to 1 uA: a pfet_01v8 memory needs VSG of
+       2 V at 1 uA at ss_cold.
+     - high
+     - A 1x and a 9x section of pfet_01v8_lvt W/L 1/20 units sharing MEMG, the 9x section
+       switched in by RANGE.
+     - skim: skim_error_pct -0.019 to 0.194 % over both ranges' extremes at every corner.
+   * - R2
+     - The common's 1 kohm capped injection at 98.9 %.
+     - high
+     - The OTA's (+) input is DSENSE, a wire to the common.
+     - inj: inj_eff_pct 99.92 to 99.98 % at every corner, DETCOM through 1 kohm.
+   * - R3
+     - Memorize, fine and skim windows shorter than their time constants; SKO floating
+       between CAL and SKIM.
+     - medium
+     - SKIM closes 0.2 us before CAL opens; every memorize starts from the previous
+       sub-frame's state; MI keeps the whole current, so D_k no longer depends on skim.
+     - skim: dk_settle_uv at most 0.3 uV over the last 5 us of skim at every corner.
+   * - R4
+     - Every switch on INT went dark mid-swing at 1.62 V, ss, -40 C.
+     - high
+     - The 7.92 pF is switched at its bottom plate, the drain is steered between VDUMP and
+       INT, and the switches on INT are lvt.
+     - switches: ron_kohm at most 31.5 kohm (ss_cold) against the int_switches row's 50;
+       inl 0.015 to 0.028 % at ss_cold.
+   * - R5
+     - Mirror headroom and drain mismatch in memorize.
+     - medium
+     - Drain-matching cascodes on the 10:1 pair.
+     - skim: mirror_cascode_margin_memorize_mv 82 mV at ss_cold, at least 324 mV elsewhere.
+   * - R6
+     - A very wide injection device drove OTAO below the OTA's floor.
+     - high
+     - MI in moderate inversion, nfet_01v8_lvt W/L 12/1; OTA gain at least 80 dB over OTAO
+       0.45 to 0.95 V.
+     - loop: otao_v 0.636 V (50 nA, sf_hot) to 0.944 V (1.4 uA, fs_cold); block bench
+       ota_ac: at least 82.6 dB over 0.45 to 0.95 V at every corner.
+   * - R7
+     - The mismatch budget did not close.
+     - high
+     - 720 um2 mirror units and a memory of W/L 1/20.
+     - ``signoff sim signoff/lewskim.toml skim --corner ss_cold`` (50 seeds): mean +- 3 sigma
+       from -1.26 to +1.26 %.
+   * - R8
+     - The noise budget missed the OTA's noise through the shunt and the memorized term.
+     - high
+     - The noise bench simulates every term with .noise; the OTA's pair, mirror and
+       degeneration were resized for noise.
+     - noise (85 C): out_noise_mv 1.14 to 1.40 mV at every corner, each term printed.
+   * - R9
+     - Phase margin was tightest at the cold corner.
+     - medium
+     - GBW about 0.8 to 1.0 MHz with a 7.7 pF load.
+     - loop: pm_deg at least 68.7 deg at every corner (71.3 at ss_cold), gbw_hz at most
+       1.03 MHz.
+   * - R10
+     - The injection loop starved when the skimmer worked: zero signal drooped 1.2 to 1.9 %
+       of Ibg.
+     - high
+     - The skimmer returns Ibg into MI's drain under a drain cascode MC_k.
+     - dark: dark_residual_pct 0.005 to 0.23 % at every corner, first sub-frame included;
+       inl at ff_hot 0.028 % and sf_hot 0.027 %.
+   * - R11
+     - Parked detectors were held by an ideal level tuned at tt (7 to 56 mV off).
+     - high
+     - A deselected MI keeps its gate on a 0.5 pF hold capacitor behind gsel with dummies;
+       SKIM opens right after the integration window, so the loop settles before SEL falls.
+     - park: park_bias_mv -0.86 to -1.17 mV at every corner, at most 1.21 mV at the
+       crossings.
+   * - R12
+     - The memory's cascode fell into triode at ff_hot.
+     - medium
+     - VCS from a memory replica in triode under a cascode replica, tracking the window.
+     - skim: memory margin at least 60 mV in memorize and skim at every corner. The cascode
+       itself is still 12 mV into triode in memorize at 50 nA at ff_hot; that corner's skim
+       error is 0.19 %.
+   * - R13
+     - A reference current on INT hid the ramp loss.
+     - high
+     - The drain cascode keeps INT's ramp off MI; inj compares two signals' falls against
+       INT's capacitance from AC runs of the same deck, with no reference current.
+     - inj: inj_eff_pct 99.92 to 99.98 %; block bench int_chain: ramp loss 0.07 to 0.14 %
+       (0.14 % at ff_hot against a 0.1 % target).
+   * - R14
+     - The first memorize after an idle frame started far from its end.
+     - high
+     - PRESET holds MEMG at VPRE with the memory sunk by the mirror's output unit; the
+       mirror's gate is connected to its drain only while CAL is high.
+     - skim: first_minus_steady_pct within 0.0006 % at every corner; frames:
+       frame_diff_mv 0.0002 mV at tt from power-up.
+   * - R15
+     - Benches flattered the switches and the loop: ideal control edges, a margin modulo
+       360 deg, an ideal DSENSE follower and an ideal column sink.
+     - high
+     - Every control pin through a sky130_fd_sc_hd buffer; the loop read whole and refused
+       when it does not start near 0 deg; DSENSE a wire; a transistor column sink.
+     - Planted fault ``inverted_loop`` (the OTA's inputs swapped) fails phase_margin: the
+       loop bench stops with the loop gain starting at 126 deg.
+   * - R16
+     - The noise row held only because the spectrum was cut at the frame rate.
+     - high
+     - Integration from 1 Hz; the OTA's 1/f noise cut with an hvt pair and larger mirror
+       and degeneration.
+     - noise: ota_mv 0.66 to 0.76 mV (was 1.41 to 1.59) at every corner at 85 C.
+   * - R17
+     - The low range's memorize was short at 85 C with the idle 9x gate on MEMG.
+     - medium
+     - The 9x gate sits on VPRE in the low range.
+     - Block bench skimmer_memory: 50 nA after 100 nA settled within 0.0001 % over the last
+       10 us of memorize at every corner; skim: lo_min after lo_max 0.08 % at ff_hot.
+   * - Second review, case 1
+     - The low range's floating 7.92 pF plate swung below VSS after a high-range reset.
+     - high
+     - MPC precharges the plate to VRST while RST is on in the low range.
+     - history: range_change_mv within 0.006 mV, plate at least 0.70 V, at every corner and
+       crossing; planted fault ``no_plate_precharge`` fails range_history.

@@ -1,126 +1,198 @@
 # Lewskim design notes
 
-Each design failure met while building the cell, with its cause and its fix. Figures name
-the run that made them; "block bench" runs are `tools/blocksim DECK CORNER DIR` on the
-deck named (design aids, not sign-off); "sim" runs are `signoff sim signoff/lewskim.toml
-BENCH --corner C --samples 0`, all on 2026-12-21.
+Each design failure met while building the cell, with its cause and its fix. "Block bench"
+runs are `tools/blocksim DECK CORNER DIR` on a deck in `benches/blocks/` (design aids, not
+sign-off); "sim" runs are `signoff sim signoff/lewskim.toml BENCH --corner C --samples 0`.
+Runs are of 2026-12-21 for the first cut (items marked so) and of 2026-12-22 otherwise.
 
 ## Skimmer
 
-1. **A simple 10:1 mirror cannot hold its ratio against the drain difference on this kit.**
-   Symptom: the nfet_01v8 output ratio rose 10.5 %/V with drain voltage at 50 nA (tt); an
-   Early voltage of 5.1 to 9.5 V at 50 nA for every L from 1 to 20 um (device sweeps), while
-   SKO sits 0.1 to 1.1 V above the mirror's gate over the corners: 1 to 11 % of error.
-   Cause: the kit's weak-inversion output conductance barely depends on L.
-   Fix: the 10:1 pair stays a simple pair; a self-biased nfet cascode pair of the same ratio
-   (gates on ICAL) matches its drains (review R5 named a memorize-only amplifier as the next
-   step; the cascodes use no power and raise no stability question). skimmer_memory block
-   bench: |V(MO) - V(X)| at most 4.5 mV at every corner; skim bench at tt: mirror_dd_mv
-   -1.03 and +1.22. Cost: ICAL sits up to 1.29 V at ss_cold, so a calibration source needs
-   about 0.33 V of headroom. **Open for the lead:** the specification says "simple mirror";
-   the pair is simple, its drains are cascoded.
-2. **RANGE switch in the 9x source leg: the low range drifted at 85 C.** Symptom: ff_hot,
-   low range, 0.36 and 0.47 % skim error (block bench). Cause: with RANGE low the off 9x
-   section's source and drain floated, drifted, and coupled onto MEMG through its gate
-   capacitance. Fix: the switch moved into the 9x drain leg (still inside the memorized loop,
-   so its drop cancels); 0.22 and 0.16 %.
-3. **The VCS window follows the lvt threshold on both edges.** Symptom: VDD - VCS must lie in
-   0.8 to 1.5 V at ss_cold but 0.55 to 1.1 V at ff_hot (block bench sweeps). The first bias
-   block made VDD - VCS = 0.80 V at tt and 0.65 V at ff_hot, close to the window's edges.
-   Fix: the VCS diode in `bias` is now pfet_01v8_lvt W/L 0.42/24 (two series legs), a replica
-   of the memory at a few times its density: 0.94 (tt), 1.07 (ss_cold), 0.81 (ff_hot), 1.02
-   (sf_hot), 0.87 V (fs_cold), inside every window (vcs check deck via blocksim).
-4. **The first memorize after an idle background frame starts cold.** Symptom: inl at tt,
-   low range: 0.118 % INL, all from the first measured sub-frame (0.7 mV above the line), the
-   first memorize after the background frame. Cause: during a frame with no calibration
-   current the mirror's 10 x 720 um2 gate runs down, and 60 us of memorize then does not quite
-   settle (review R3's concern). Fix in the bench, not the design: the INL is a steady-state
-   figure, so each range now runs one skimming warm-up frame after its background frame
-   (inl at tt: 0.042 % low, 0.003 % high). The frames bench keeps the effect in view: at half
-   well (75 nA) the first sub-frame after the background frame is 5.3 mV off at OUT at tt,
-   and the 31 after it repeat within 0.2 uV (signoff run, 2026-12-21). The skim bench prints
-   the same start-up case apart (lo_first, hi_first). **Open:** a system that calibrates in a
-   frame of its own should keep the mirror's gate pre-biased, or discard the first frame
-   after it.
+1. **A simple 10:1 mirror cannot hold its ratio against the drain difference on this kit**
+   (first cut). The nfet_01v8 output ratio rose 10.5 %/V with drain voltage at 50 nA, tt,
+   from an Early voltage of 5.1 to 9.5 V at 50 nA for every L from 1 to 20 um, while the
+   mirror output sits 0.1 to 1.1 V from its input over the corners (1 to 11 % of error).
+   The 10:1 pair stays a simple pair, and a self-biased nfet cascode pair of the same ratio
+   (gates on ICAL) holds its two drains equal. The specification says "simple mirror": the
+   pair is simple, its drains are cascoded, and the datasheet states the deviation.
+2. **The range switch in the 9x section's source leg drifted at 85 C** (first cut). With
+   RANGE low the idle section's source and drain floated and coupled onto MEMG through its
+   gate (0.36 and 0.47 % at ff_hot, low range). Moved into the drain leg, A9 then floated in
+   the low range and discharged into SKO, and the 50 nA error moved between 0.12 and 0.28 %
+   at tt with the sub-frames before it. The switch now sits after the 9x cascode as a
+   transmission gate, so the idle section and its cascode rest at VDDSK with no current.
+   Repeated cases agree within 0.0002 % (skimmer_memory block bench, tt).
+3. **The first memorize after an idle frame started cold** (review R14). With no calibration
+   current the mirror's 19 pF gate ran down and MEMG started near 1.6 V: the first sub-frame
+   read -0.3 to -0.5 %, and 4 % at zero signal. While PRESET is high, MEMF is now tied to
+   VPRE with PHI1 held closed, and the memory's current is sunk by the mirror's output unit
+   connected as a diode, so the mirror's gate sits at the mid-background level of the range
+   in force. The mirror's input diode is closed only while CAL is high, so that gate also
+   holds its level between memorize phases. first_minus_steady_pct is 0.0000 to 0.0001 %
+   (skim sims, five corners).
+4. **The idle 9x gate slowed the low range's memorize** (review R17). Its 1.5 pF of channel
+   stays on VPRE in the low range, through two small switches, and returns to MEMG at a range
+   change already near its level. 50 nA right after 100 nA settles to 0.00008 % over the last
+   10 us of memorize at ff_hot, so the low range keeps its 60 us memorize.
+5. **One W 9 device for the 9x section** carried more than nine tenths of the current in the
+   high range, which left the 1x section about 20 mV less saturation margin. The 9x section
+   is nine W 1 units.
+6. **A W 2 memory made the error worse.** The lvt L 20 memory's Early voltage is only 3.5 to
+   5 V at VSD 0.3 V (8 to 17 V at 0.4 V), so its model VDsat does not show where its output
+   conductance gets small. With an L 1 cascode moving its drain 11 mV, the skim error was
+   0.35 % at tt and 0.66 % at ff_hot. The memory stays W/L 1/20 with L 3 cascodes (drain
+   moves 3 to 4 mV at tt).
+7. **A single memory-replica diode could not make VCS.** It gave VDD - VCS = 0.84 V at
+   ff_hot, above that corner's upper edge of 0.80 V, while fs_cold needed more. The window
+   follows the weak-inversion cascode's temperature drift, which a strong-inversion diode
+   does not. VCS now comes from a memory replica in triode under a cascode replica, both
+   gates on VCS: 0.86 (tt), 0.99 (ss_cold), 0.74 (ff_hot), 0.93 (sf_hot), 0.80 V (fs_cold).
+   The memory keeps 66 to 104 mV above its VDsat in memorize and skim (review R12). Its
+   cascode is 12 mV into triode in memorize at 50 nA at ff_hot (skim sim, memory_cascode_margin
+   _memorize_mv -12.1), because a diode-connected memory at VSG 0.48 V leaves it too little
+   room there. That corner is the skimmer's worst, at 0.19 %.
+8. **ngspice's default gmin drained the held gates.** 1e-12 S on every junction pulled about
+   4 pA out of MEMG at ff_hot (about 0.1 %), where the real leakage is about 1 pA. The
+   sign-off configuration sets gmin to 1e-14 for every bench.
 
-## OTA and bias
+## SBDI front end and its bias
 
-5. **First cut had 55 dB of gain.** Cause: the NMOS mirror sat in triode (VDS 0.09 to 0.18 V).
-   Fix: a bias stack whose middle node copies the mirror's drain voltage; at least 81.7 dB
-   over OUT 0.45 to 0.95 V at every corner (ota_ac block bench).
-6. **The kit's NMOS noise is 2.2 to 2.7 x 4kT gm in saturation.** Symptom: a plain cascoded
-   mirror carried two thirds of the OTA's noise, 42 nV/rtHz at ff_hot. Fix: triode
-   degeneration under the mirror (gate on VCN), mirror in weak inversion: 32 nV/rtHz.
-7. **25 nV/rtHz at 85 C is out of reach with a 5 uA tail.** Cause: pfet_01v8 gm/ID tops out
-   at 18 to 20 at 85 C for any W/L, so the pair alone is about 24 nV/rtHz. Not fixed: the OTA
-   is 32 to 33 nV/rtHz at 85 C (ota_noise block bench); about 8 uA of tail (14 uW) would reach
-   25. The output-noise row still holds (1.40 to 1.64 mV at 85 C), the stretch row does not.
-8. **An lvt input pair caps OUT near 0.55 V at ff_hot** (VIN + |VT| - Vov with |VT| 0.27 V).
-   Fix: a pfet_01v8 pair with its n-well at VDD: its source sits at 1.31 to 1.50 V, leaving
-   the tail 0.15 V at ss_cold, and OUT still reaches 0.95 V.
-9. **Loop phase margin 60.9 deg at ss_cold, 0.5 uA, with 5.1 pF at OUT.** Cause: the pair's
-   0.7 to 0.8 pF of gate capacitance sits on D_k and lowers the detector-node pole. Fix:
-   6.9 pF (GBW about 1 MHz): loop at tt 82.8 / 71.0 deg (50 nA / 0.5 uA).
-10. **Degeneration gated from VDD failed at sf_hot** (40 dB at OUT 0.45 V): mobility falls at
-   85 C with only 1.62 V of gate drive. Fix: gate on VCN.
+9. **The injection loop starved when the skimmer worked** (review R10). Skimming into D_k left
+   MI with the residual only, and zero signal after skim drooped 1.2 to 1.9 % of Ibg. The
+   skimmer now returns Ibg into MI's drain X_k under a drain cascode MC_k. dark sims, five
+   corners: 0.005 to 0.23 % of Ibg, the first sub-frame after calibration included.
+10. **A wide lvt cascode lost signal.** MC_k at lvt W/L 24/4 put about 240 fF of gate on X_k,
+   and the charge X_k gives up as INT ramps (INT's fall over the cascode's gain) cost 0.42 %
+   of the low range at tt (int_chain block bench). MC_k is nfet_01v8 W/L 4/1 (gain about 140,
+   15 fF on X_k): 0.08 % at tt and 0.14 % at ff_hot, where X_k carries the skimmer's 30 fF.
+11. **A stacked replica could not set VCM.** Two stacked diodes (MC over MI) fall about
+   2.3 mV/K against the 0.6 mV/K of the window between MI keeping 4 UT of VDS at 1.4 uA and
+   MC saturated at INT's bottom. VCM is two standard-over-lvt level shifts on the reference
+   gate (1.115 to 1.222 V over the corners, 80 to 91 nA).
+12. **Unequal pfet widths broke a 2:1 mirror** in the VCM generator (38 against 35.5 nA), as
+   W 1 and W 2 fall in different model bins. The mirror uses equal units.
+13. **Held detectors followed the cascode's kick.** When SKIM opened, X_k fell up to 0.3 V and
+   kicked VCM about 90 mV through MC_k, which moved every held MI's drain and a held D_k by
+   1.2 mV. VCM carries a 1 pF MIM inside sbdi: 3 mV of kick.
+14. **MI at W 8 drove OTAO to 0.956 V at fs_cold** (review R6), since in memorize the cascode
+   leaves MI only 4 to 5 UT of VDS. MI is W/L 12/1: OTAO 0.636 V (50 nA, sf_hot) to 0.944 V
+   (1.4 uA, fs_cold), loop sims.
+15. **VRST 1.2 V left MC_k no room at 85 C.** VRST and VDUMP are 1.3 V.
+16. **Parked detectors were held by an ideal level** (review R11). A deselected MI now keeps the
+   gate voltage that the OTA last set, on a 0.5 pF MIM behind gsel with half-size dummies.
+17. **The held gate caught the loop still recovering from SKIM's release.** SKIM opened after
+   RST closed, 0.25 us before the select fell, and X_k's step when the skimmer let go had
+   not settled in the loop: park read -2.1 to -2.6 mV at the fast and hot crossings with high
+   R and C or 1.62 V, where the OTA is slowest against the loop. SKIM now opens 0.1 us after
+   the drain is steered back to VDUMP, which disturbs neither INT (the drain is dumped) nor
+   the sample: park sims -0.86 to -1.17 mV at the five corners, at most -1.21 mV at the
+   crossings.
 
-## SBDI, integrator, sample-and-hold, follower
+## OTA
 
-11. **Second review, case 1: range history on INT.** Symptom: with the 7.92 pF plate left
-   floating in low range, a full-signal integration right after a high-range reset gave
-   0.353 V at INT against 0.374 V after a low-range reset (-20.6 mV); the plate went to
-   -0.37 V (int_chain block bench, tt, integrator without precharge). Cause: the plate started
-   at 0 V, followed INT down, and the range NMOS conducted below VSS. Fix: MPC precharges the
-   plate to VRST while RST is on and RANGE is low; the two starts then agree within 0.003 to
-   0.074 mV at every corner and the plate stays above 0.669 V. Kept as the project row
-   `range_history` (history bench) with the planted fault `no_plate_precharge`; the row first
-   sat on the inl bench, whose 3.7 min run the fault repeats at every corner, so it moved to
-   a 35 s bench of its own.
-12. **The loop loses signal while INT ramps.** MI's drain follows INT; with gm/gds about 80
-   the OTA must ramp OTAO about 7 mV in 12 us, and at about 1 MHz of GBW that leaves roughly
-   80 uV at D_k, which the 100 kohm shunt turns into lost signal:
-   about 1/((gm/gds) 2 pi GBW Rd Cint). inj at tt: 99.97 % at 50 nA (high range), 99.65 % at
-   40 nA in the low range. **Open:** a cascode on MI's drain would remove it (a new bias pin).
-13. **SH with pfet_01v8 went nearly dark mid-range** (229 kohm at 0.95 V, ss_cold): pfet_01v8's
-   VT near 1.17 V at -40 C leaves a gap above the lvt NMOS's range. Fix: pfet_01v8_lvt.
-14. **dsel at minimum width**: 51 kohm at ss_cold; widened to W 0.84 (switches at ss_cold:
-   24.4 kohm).
-15. **False HOLD droop from gmin** in a block bench: ngspice's default gmin (1e-12 S) across
-   HOLD's junctions gave 0.9 mV in 70 us. The benches read OUT 5 us after the sample, where
-   this is below 0.07 mV; the droop left with `gmin=1e-15` is junction leakage, -0.55 mV in
-   70 us at 85 C.
+18. **First cut had 55 dB of gain** (first cut): the NMOS mirror sat in triode. A bias stack
+   whose middle node copies the mirror's drain gives at least 81.7 dB over OUT 0.45 to 0.95 V.
+19. **The OTA's noise from 1 Hz was most of the budget** (review R16). Integrated from 1 Hz, as
+   nothing double-samples its 1/f noise through the 100 kohm shunt, the OTA's term was 1.41
+   to 1.59 mV of a 1.69 to 1.98 mV total at 85 C (noise sims). Per device, the input pair,
+   the mirror and its triode degeneration shared it, 1/f 1.21 and white 0.86 mV at tt, and
+   the kit's nfet_01v8 carries about three times 4kT gm of channel noise. The pair is now
+   pfet_01v8_hvt W/L 360/1, the mirror nfet_01v8_lvt W/L 24/3, and each degeneration two
+   nfet_01v8 W/L 9/15 in series: the OTA's term is 0.66 to 0.76 mV and the total 1.14 to
+   1.41 mV. The white part now dominates and moves only with tail current, which the
+   degeneration's drop at the hot corners does not allow.
+20. **A poly degeneration failed a crossing.** res_high_po lost gain at OUT 0.45 V at ff,
+   1.98 V, 85 C with high resistors (75.7 dB), since its drop does not follow the bias
+   block's triode replica. The degeneration stays triode nfets.
+21. **An hvt pair with its n-well on its source** left 0.03 V across the pair at ff_hot
+   (43 dB). Its n-well is at VDD.
+22. **An lvt input pair caps OUT near 0.55 V at ff_hot** (first cut), so the pair is not lvt.
 
-16. **Full signal follows the MIM corner.** Not a limit of the specification (its typical run
-   is at tt), but a datasheet figure: INT's full-signal swing is 0.483 V at ss_cold (C high)
-   and 0.594 to 0.612 V at ff_hot (C low) against 0.534 to 0.544 V at tt (signoff run,
-   2026-12-21). The integration capacitors are MIM and nothing trims them.
+## Integrator, sample-and-hold, follower
 
-## Benches
+23. **The 7.92 pF plate floated below VSS after a high-range reset** (second review, case 1).
+   MPC precharges the plate to VRST while RST is on in the low range. history sims: 0 mV at
+   every corner, plate at least 0.76 V at tt.
+24. **SH with pfet_01v8 went nearly dark mid-range** (first cut, 229 kohm at 0.95 V, ss_cold).
+   SH is an lvt transmission gate: at most 24.4 kohm (switches sims).
+25. **The sample saw INT reset at ff_hot and sf_hot.** RST closed on the same edge on which SH
+   fell, and the standard-cell buffers and SH's four-inverter gate chain let RST win the
+   race: the high range's two lowest samples read up to 0.19 V high, and INL 10.8 % at ff_hot
+   (inl sim). RST now closes tsrst = 0.1 us after SH falls: INL 0.041 % at ff_hot, 0.030 %
+   at sf_hot.
+26. **HOLD leaked toward the reset level at ff, 1.62 V, 85 C** (a crossing). After reset INT
+   sits at 1.3 V while SH's lvt pfet has its gate at 1.62 V, and at W/L 0.84/0.35 it leaked
+   58 pA onto the 0.1 pF hold (device sweep), 2.3 to 5 mV in the 5 us before OUT is read:
+   INL 0.29 %. A W/L 2.4/1 pfet leaked 1 pA, but its channel charge, which follows INT and
+   stops where the pfet turns off, bent the transfer (INL 0.11 % at ss_cold). W/L 1.2/0.5
+   with a half-size dummy leaks 7 pA: INL 0.024 to 0.029 % at the crossings and at most
+   0.028 % at the five corners. The same leakage through the deselected slices' dsel pfets
+   and the RST pfet puts about 0.2 nA into INT there, a fixed dark current: dark 0.21 % and
+   inj 99.5 % at that crossing. Longer dsel pfets cut it, but their channel charge at the
+   window's edges added 9 mV to every integration (dark 1.2 %), so dsel and RST stay at
+   minimum L.
 
-17. **A static injection figure hid the ramp loss.** The first inj bench swept the photocurrent
-   at DC (99.986 % at tt), which cannot see item 12. Fix: inj integrates for real and takes a
-   10 % step against an ideal 10 % step into INT in the same run: 99.97 % at tt.
-18. **The injection reference carried the switches' fixed charge.** Symptom: 97.4 % at tt.
-   Cause: the reference swing (a lone ideal current) held the steering edges' charge, which
-   does not cancel. Fix: the reference repeats the 47.5 nA sub-frame and adds the ideal step.
-19. **ngspice control-language traps** met here: `let d2 = ...` shadows the node vector d2
-   (a failed `meas`); vectors made in one plot vanish after the next analysis (keep them in
-   `set` variables or make them before the first analysis, in the const plot); `>` and `<>`
-   in expressions are taken as redirection (use `gt`, `ne`); the spectra of `noise` are the
-   plot before the one it leaves current (`setplot previous`); netlist `.meas` results never
-   reach `.control`.
-20. **`signoff sim` runs a bench's mismatch samples** when a row on it has `samples`: the skim
-   bench took 50 runs until `--samples 0` was given while designing.
-21. **A typed follower gain in the noise estimate.** The noise bench first scaled the hold
-   kT/C term by 0.85, a round figure below the follower's real gain, which flattered the
-   estimate. Fix: the gain is measured in the same AC run (0.989 to 0.990): hold kT/C 0.21 mV,
-   total 1.51 mV at tt (was 1.50), 1.40 to 1.64 mV over the corners (noise sim, 2026-12-21).
-22. **Bench levels written three times, and typed numbers in two decks.** At review, the
-   detector common, the four detectors and the bench levels (VRST, VGPARK, the bias reference,
-   the column load) stood in cell_env, loop and noise alike. The noise deck also typed Tint
-   and the frame time, and the power deck typed the column load and IBIAS. Fix: one
-   `benches/lib/common.spice`, which all three include; noise reads Tint and the frame time
-   from `timing.spice`, and power reads the column load and the reference from the run.
-   loop, noise, power, inj, history, skim and inl give the same figures at tt as before
-   (sims, 2026-12-21). Also checked at review: the noise deck's `dnoise=0` does take the
-   detector's shunt out (input path 1.227 mV; 1.702 mV with the shunt noisy).
+## Benches and tools
+
+27. **A reference current added to INT hid the ramp loss** (review R13). The inj bench now
+   takes the fall of a large and a small signal at the lowest background of each range
+   against INT's capacitance from AC runs of the same deck.
+28. **The efficiency read over 100 %.** Over the whole 12 us window, inj read 100.2 to 100.4 %
+   in the low range at tt. Part was INT's capacitance taken at 0.9 V instead of where INT
+   swings (junctions), and part the steering edges' charge, which depends on INT's level: the
+   fall from 1 us after the window opens to 1 us before it closes gives 99.98 % at tt. inj
+   prints both, the whole window as inj_window_gain_pct.
+29. **Parked detectors whose current changed while parked** moved by that change over gm of
+   their MI (2.4 mV at 30 nA, 9 mV on the high range) in the first park bench, which stepped
+   every photocurrent at the start of the skimming frame. That is physics, not the hold. The
+   park bench keeps each detector's current constant within a range.
+30. **The loop gain started at -29 deg at 10 Hz**, below the OTA's 30 Hz dominant pole, so the
+   loop bench read a sound loop as broken. Its sweep starts at 0.1 Hz. The loop bench reads
+   the loop whole, from D_0's closed-loop response to a source in series with the DSENSE
+   wire, T = H/(1 - H). A voltage probe breaking OTAO read 1.2 to 3.3 deg more margin at tt,
+   ss_cold and fs_cold (sims with a probed copy of the top cell), so the unbroken reading is
+   the lower one.
+31. **The column reference drew from VDD** in the first whole-cell power run (13.1 uW). It is
+   now fed from ground, outside the cell's supply: 11.3 uW at tt.
+32. **Block benches ran the wrong passives at ss_cold and ff_hot.** The kit's `.lib ss` and
+   `ff` sections carry nominal R and C, so the OTA's GBW at ss_cold read 1.081 against
+   0.968 MHz with high C. tools/blocksim includes the model files that signoff includes.
+33. **The gm/ID look-up took the nearest length** (the memory's L 20 came from the 8 um table).
+   It now takes a tabulated length exactly or fails, the tables hold every length the cells
+   use, and a test checks that. No kit model has a bin above L = 20.2 um, so 24 um is swept as
+   two 12 um devices in series, as the bias block draws it.
+34. **ngspice control-language traps.** `let d2 = ...` shadows the node vector d2. Vectors
+   made in one plot vanish after the next analysis, so loop counters are made before the
+   first one. `>` and `<>` in expressions are redirections (use `gt`, `ne`). The spectra of
+   `noise` are the plot before the one it leaves current. `$&v(x)[0]` in `set` fails where
+   `let y = v(x)[0]` and `set z = $&y` works. `vector(n)` holds 0 to n-1, not zeros. A
+   .noise run with pts_per_summary names device spectra `onoise.DEVICE` as well as
+   `onoise_DEVICE`.
+
+## Crossings
+
+The shortest whole-cell benches (skim, dark, inl, inj, loop, noise, park, recovery,
+history, switches) ran outside CI at the crossings of the specification's ranges that its
+five corners leave out, under `benches/crossings.toml` (`make crossings`, 2026-12-22): ff at
+1.62 V and 85 C with low and with high R and C, ss at 1.62 V and -40 C with low R and C, and
+ff at 1.98 V and 85 C with high R and C. Slow and cold at 1.62 V is the ss_cold corner
+itself. Every row's figure holds there after items 17 and 26:
+
+| figure | ff, 1.62 V, 85 C, RC low | same, RC high | ss, 1.62 V, -40 C, RC low | ff, 1.98 V, 85 C, RC high |
+|---|---|---|---|---|
+| skim_error_pct | 0.052 to 0.175 | 0.051 to 0.162 | -0.019 to 0.013 | 0.074 to 0.182 |
+| dark_residual_pct | 0.029 to 0.205 | 0.030 to 0.219 | 0.048 to 0.111 | 0.015 to 0.086 |
+| inl_pct | 0.024 to 0.029 | 0.023 to 0.028 | 0.019 to 0.039 | 0.001 to 0.003 |
+| full_signal_v | 0.604 to 0.614 | 0.487 to 0.488 | 0.608 to 0.615 | 0.487 to 0.490 |
+| inj_eff_pct | 99.50 to 99.93 | 99.53 to 99.94 | 99.90 to 99.98 | 99.98 to 100.02 |
+| pm_deg | 68.3 to 83.3 | 72.5 to 84.7 | 67.1 to 80.8 | 72.8 to 84.7 |
+| out_noise_mv (estimate) | 1.46 | 1.11 | 1.51 | 1.07 |
+| park_bias_mv | -1.21 to 0.44 | -1.13 to 0.47 | -0.87 to -0.14 | -1.11 to -0.30 |
+| recovery_mv | -0.007 to 0.008 | -0.077 to 0.005 | -0.001 to 0 | -0.074 to 0.006 |
+| ron_kohm | 8.3 to 10.9 | 8.3 to 10.9 | 11.7 to 31.5 | 6.5 to 8.5 |
+| history range_change_mv | -0.006 | -0.004 | 0.001 | 0 |
+
+The OTA's own gain, on its block bench at 1.62 V and 85 C with high R and C, falls to 74.8
+(ff), 69.5 (fs) and 80.2 dB (ss) at OUT 0.95 V, because VCP leaves the PMOS cascode only
+0.11 to 0.14 V there; the old OTA read 75.0, 69.1 and 78.4 dB. In the cell OTAO stays below
+0.80 V at the hot corners, where the gain is 91 dB and more (loop bench), so no row moves,
+but the OTA's 80 dB target is not met over its whole range at those crossings.
