@@ -1,9 +1,8 @@
 Lewskim inl bench: integration nonlinearity and full signal, both ranges
 * Low range at its highest background (100 nA) with signal steps of 5 to 40 nA, then the
-* high range at 1 uA with steps of 0.05 to 0.4 uA. Each range runs a background frame, one
-* skimming warm-up frame that is not measured (the first sub-frame after calibration is
-* judged by the skim, dark and frames benches, so this figure is the steady state), and two
-* measured frames a and c (steps 4 1 2 3, then 8 5 6 7 on detectors 0 to 3). Between the low
+* high range at 1 uA with steps of 0.05 to 0.4 uA. Each range runs a background frame and
+* then the two measured frames a and c (steps 4 1 2 3, then 8 5 6 7 on detectors 0 to 3),
+* the first of them right after calibration, with no warm-up frame. Between the low
 * range's frames a and c sits an idle high-range sub-frame, so detector 0's top step is the
 * first integration after a high-to-low RANGE change (range_change_mv, its distance from
 * the line through the other seven points). OUT is read while HOLD holds each sample, 5 us
@@ -16,13 +15,11 @@ Lewskim inl bench: integration nonlinearity and full signal, both ranges
 .param bg_lo = 100n step_lo = 5n
 .param bg_hi = 1u step_hi = 50n
 .param t_lb = 1u
-.param t_lw = {t_lb + 4*tsub_lo}
-.param t_la = {t_lw + 4*tsub_lo}
+.param t_la = {t_lb + 4*tsub_lo}
 .param t_pre = {t_la + 4*tsub_lo}
 .param t_lc = {t_pre + tsub_hi}
 .param t_hb = {t_lc + 4*tsub_lo}
-.param t_hw = {t_hb + 4*tsub_hi}
-.param t_ha = {t_hw + 4*tsub_hi}
+.param t_ha = {t_hb + 4*tsub_hi}
 .param t_hc = {t_ha + 4*tsub_hi}
 .param tstop = {t_hc + 4*tsub_hi + 6u}
 Vp_tla p_tla 0 {t_la}
@@ -33,25 +30,21 @@ Vp_tha p_tha 0 {t_ha}
 Vp_thc p_thc 0 {t_hc}
 
 * photocurrents (1 V = 1 uA): detectors 0..3 carry steps 4 1 2 3 in frame a and 8 5 6 7
-* in frame c (and in the warm-up frame); background alone in the background frames
+* in frame c; background alone in the background frames
 .param ul = {bg_lo*1e6} sl = {step_lo*1e6} uh = {bg_hi*1e6} sh = {step_hi*1e6}
-Vph0 ph0 0 PWL(0 {ul} {t_lw} {ul} {t_lw+tr} {ul+8*sl} {t_la} {ul+8*sl} {t_la+tr} {ul+4*sl} {t_lc} {ul+4*sl} {t_lc+tr} {ul+8*sl}
-+ {t_hb} {ul+8*sl} {t_hb+tr} {uh} {t_hw} {uh} {t_hw+tr} {uh+8*sh} {t_ha} {uh+8*sh} {t_ha+tr} {uh+4*sh} {t_hc} {uh+4*sh} {t_hc+tr} {uh+8*sh})
-Vph1 ph1 0 PWL(0 {ul} {t_lw} {ul} {t_lw+tr} {ul+5*sl} {t_la} {ul+5*sl} {t_la+tr} {ul+1*sl} {t_lc} {ul+1*sl} {t_lc+tr} {ul+5*sl}
-+ {t_hb} {ul+5*sl} {t_hb+tr} {uh} {t_hw} {uh} {t_hw+tr} {uh+5*sh} {t_ha} {uh+5*sh} {t_ha+tr} {uh+1*sh} {t_hc} {uh+1*sh} {t_hc+tr} {uh+5*sh})
-Vph2 ph2 0 PWL(0 {ul} {t_lw} {ul} {t_lw+tr} {ul+6*sl} {t_la} {ul+6*sl} {t_la+tr} {ul+2*sl} {t_lc} {ul+2*sl} {t_lc+tr} {ul+6*sl}
-+ {t_hb} {ul+6*sl} {t_hb+tr} {uh} {t_hw} {uh} {t_hw+tr} {uh+6*sh} {t_ha} {uh+6*sh} {t_ha+tr} {uh+2*sh} {t_hc} {uh+2*sh} {t_hc+tr} {uh+6*sh})
-Vph3 ph3 0 PWL(0 {ul} {t_lw} {ul} {t_lw+tr} {ul+7*sl} {t_la} {ul+7*sl} {t_la+tr} {ul+3*sl} {t_lc} {ul+3*sl} {t_lc+tr} {ul+7*sl}
-+ {t_hb} {ul+7*sl} {t_hb+tr} {uh} {t_hw} {uh} {t_hw+tr} {uh+7*sh} {t_ha} {uh+7*sh} {t_ha+tr} {uh+3*sh} {t_hc} {uh+3*sh} {t_hc+tr} {uh+7*sh})
+Vph0 ph0 0 PWL(0 {ul} {t_la} {ul} {t_la+tr} {ul+4*sl} {t_lc} {ul+4*sl} {t_lc+tr} {ul+8*sl}
++ {t_hb} {ul+8*sl} {t_hb+tr} {uh} {t_ha} {uh} {t_ha+tr} {uh+4*sh} {t_hc} {uh+4*sh} {t_hc+tr} {uh+8*sh})
+Vph1 ph1 0 PWL(0 {ul} {t_la} {ul} {t_la+tr} {ul+1*sl} {t_lc} {ul+1*sl} {t_lc+tr} {ul+5*sl}
++ {t_hb} {ul+5*sl} {t_hb+tr} {uh} {t_ha} {uh} {t_ha+tr} {uh+1*sh} {t_hc} {uh+1*sh} {t_hc+tr} {uh+5*sh})
+Vph2 ph2 0 PWL(0 {ul} {t_la} {ul} {t_la+tr} {ul+2*sl} {t_lc} {ul+2*sl} {t_lc+tr} {ul+6*sl}
++ {t_hb} {ul+6*sl} {t_hb+tr} {uh} {t_ha} {uh} {t_ha+tr} {uh+2*sh} {t_hc} {uh+2*sh} {t_hc+tr} {uh+6*sh})
+Vph3 ph3 0 PWL(0 {ul} {t_la} {ul} {t_la+tr} {ul+3*sl} {t_lc} {ul+3*sl} {t_lc+tr} {ul+7*sl}
++ {t_hb} {ul+7*sl} {t_hb+tr} {uh} {t_ha} {uh} {t_ha+tr} {uh+3*sh} {t_hc} {uh+3*sh} {t_hc+tr} {uh+7*sh})
 
 Xlb0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lb} hi=0 det=0 sk=0 integ=0 calm=1
 Xlb1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lb+tsub_lo} hi=0 det=1 sk=0 integ=0 calm=1
 Xlb2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lb+2*tsub_lo} hi=0 det=2 sk=0 integ=0 calm=1
 Xlb3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lb+3*tsub_lo} hi=0 det=3 sk=0 integ=0 calm=1
-Xlw0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lw} hi=0 det=0
-Xlw1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lw+tsub_lo} hi=0 det=1
-Xlw2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lw+2*tsub_lo} hi=0 det=2
-Xlw3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lw+3*tsub_lo} hi=0 det=3
 Xla0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_la} hi=0 det=0
 Xla1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_la+tsub_lo} hi=0 det=1
 Xla2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_la+2*tsub_lo} hi=0 det=2
@@ -66,10 +59,6 @@ Xhb0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subfram
 Xhb1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hb+tsub_hi} hi=1 det=1 sk=0 integ=0 calm=1
 Xhb2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hb+2*tsub_hi} hi=1 det=2 sk=0 integ=0 calm=1
 Xhb3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hb+3*tsub_hi} hi=1 det=3 sk=0 integ=0 calm=1
-Xhw0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hw} hi=1 det=0
-Xhw1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hw+tsub_hi} hi=1 det=1
-Xhw2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hw+2*tsub_hi} hi=1 det=2
-Xhw3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hw+3*tsub_hi} hi=1 det=3
 Xha0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_ha} hi=1 det=0
 Xha1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_ha+tsub_hi} hi=1 det=1
 Xha2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_ha+2*tsub_hi} hi=1 det=2

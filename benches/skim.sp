@@ -6,7 +6,9 @@ Lewskim skim bench: skimming error at the reset level, both ranges
 * first sub-frame is the first memorize after calibration and counts like the others;
 * first_minus_steady_pct is its error less that of detector 0's next sub-frame.
 * Every skimming sub-frame carries the smallest signal step, so MC_k conducts and X_k sits
-* where it does in use; Iskim is the skimmer's supply current at the end of skim.
+* where it does in use. With no signal an over-skim would push X_k up to the skimmer's
+* compliance and read as no error; zero signal is the dark bench's case. Iskim is the
+* skimmer's supply current at the end of skim.
 * The saturation margins (|VDS| - |VDsat|, the device's own) of the memory, its cascode and
 * the mirror's output cascode are printed at the end of memorize and of skim of the lowest
 * and highest backgrounds, the smallest of each kept.

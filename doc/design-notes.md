@@ -27,8 +27,9 @@ Runs are of 2026-12-21 for the first cut (items marked so) and of 2026-12-22 oth
    VPRE with PHI1 held closed, and the memory's current is sunk by the mirror's output unit
    connected as a diode, so the mirror's gate sits at the mid-background level of the range
    in force. The mirror's input diode is closed only while CAL is high, so that gate also
-   holds its level between memorize phases. first_minus_steady_pct is 0.0000 to 0.0001 %
-   (skim sims, five corners).
+   holds its level between memorize phases. first_minus_steady_pct is within 0.0006 % (skim
+   sims, five corners), so the inl bench runs its measured frames right after calibration
+   with no warm-up frame, and reads as it did with one.
 4. **The idle 9x gate slowed the low range's memorize** (review R17). Its 1.5 pF of channel
    stays on VPRE in the low range, through two small switches, and returns to MEMG at a range
    change already near its level. 50 nA right after 100 nA settles to 0.00008 % over the last
