@@ -33,23 +33,11 @@ Vph1 ph1 0 PWL(0 {u1} {t_hb} {u1} {t_hb+tr} {10*u1})
 Vph2 ph2 0 PWL(0 {u2} {t_hb} {u2} {t_hb+tr} {10*u2})
 Vph3 ph3 0 PWL(0 {u3} {t_hb} {u3} {t_hb+tr} {10*u3})
 
-Xlb0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lb} hi=0 det=0 sk=0 integ=0 calm=1
-Xlb1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lb+tsub_lo} hi=0 det=1 sk=0 integ=0 calm=1
-Xlb2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lb+2*tsub_lo} hi=0 det=2 sk=0 integ=0 calm=1
-Xlb3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lb+3*tsub_lo} hi=0 det=3 sk=0 integ=0 calm=1
-Xld0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_ld} hi=0 det=0
-Xld1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_ld+tsub_lo} hi=0 det=1
-Xld2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_ld+2*tsub_lo} hi=0 det=2
-Xld3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_ld+3*tsub_lo} hi=0 det=3
+Xlb s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_lb} hi=0 sk=0 integ=0 calm=1
+Xld s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_ld} hi=0
 Xld4 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_ld+4*tsub_lo} hi=0 det=0
-Xhb0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hb} hi=1 det=0 sk=0 integ=0 calm=1
-Xhb1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hb+tsub_hi} hi=1 det=1 sk=0 integ=0 calm=1
-Xhb2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hb+2*tsub_hi} hi=1 det=2 sk=0 integ=0 calm=1
-Xhb3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hb+3*tsub_hi} hi=1 det=3 sk=0 integ=0 calm=1
-Xhd0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hd} hi=1 det=0
-Xhd1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hd+tsub_hi} hi=1 det=1
-Xhd2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hd+2*tsub_hi} hi=1 det=2
-Xhd3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hd+3*tsub_hi} hi=1 det=3
+Xhb s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_hb} hi=1 sk=0 integ=0 calm=1
+Xhd s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_hd} hi=1
 Xhd4 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hd+4*tsub_hi} hi=1 det=0
 
 .tran {tstep} {tstop} 0 {tmax}

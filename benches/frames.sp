@@ -12,49 +12,21 @@ Lewskim frames bench: frame-to-frame output difference at half well over 8 frame
 .param tpup = 2u
 .param t_b = 5u
 .param t_f = {t_b + 4*tsub_lo}
-* 8 frames of 4 sub-frames: the 32 lines Xf0..Xf31 below and the 32 reads in .control
 .param tstop = {t_f + 32*tsub_lo + 6u}
 Vp_tf p_tf 0 {t_f}
 Vph0 ph0 0 PWL(0 {bg*1e6} {t_f} {bg*1e6} {t_f+tr} {(bg+sig)*1e6})
 Vph1 ph1 0 PWL(0 {bg*1e6} {t_f} {bg*1e6} {t_f+tr} {(bg+sig)*1e6})
 Vph2 ph2 0 PWL(0 {bg*1e6} {t_f} {bg*1e6} {t_f+tr} {(bg+sig)*1e6})
 Vph3 ph3 0 PWL(0 {bg*1e6} {t_f} {bg*1e6} {t_f+tr} {(bg+sig)*1e6})
-Xb0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_b+0*tsub_lo} hi=0 det=0 sk=0 integ=0 calm=1
-Xb1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_b+1*tsub_lo} hi=0 det=1 sk=0 integ=0 calm=1
-Xb2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_b+2*tsub_lo} hi=0 det=2 sk=0 integ=0 calm=1
-Xb3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_b+3*tsub_lo} hi=0 det=3 sk=0 integ=0 calm=1
-Xf0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+0*tsub_lo} hi=0 det=0
-Xf1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+1*tsub_lo} hi=0 det=1
-Xf2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+2*tsub_lo} hi=0 det=2
-Xf3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+3*tsub_lo} hi=0 det=3
-Xf4 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+4*tsub_lo} hi=0 det=0
-Xf5 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+5*tsub_lo} hi=0 det=1
-Xf6 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+6*tsub_lo} hi=0 det=2
-Xf7 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+7*tsub_lo} hi=0 det=3
-Xf8 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+8*tsub_lo} hi=0 det=0
-Xf9 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+9*tsub_lo} hi=0 det=1
-Xf10 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+10*tsub_lo} hi=0 det=2
-Xf11 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+11*tsub_lo} hi=0 det=3
-Xf12 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+12*tsub_lo} hi=0 det=0
-Xf13 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+13*tsub_lo} hi=0 det=1
-Xf14 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+14*tsub_lo} hi=0 det=2
-Xf15 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+15*tsub_lo} hi=0 det=3
-Xf16 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+16*tsub_lo} hi=0 det=0
-Xf17 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+17*tsub_lo} hi=0 det=1
-Xf18 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+18*tsub_lo} hi=0 det=2
-Xf19 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+19*tsub_lo} hi=0 det=3
-Xf20 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+20*tsub_lo} hi=0 det=0
-Xf21 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+21*tsub_lo} hi=0 det=1
-Xf22 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+22*tsub_lo} hi=0 det=2
-Xf23 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+23*tsub_lo} hi=0 det=3
-Xf24 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+24*tsub_lo} hi=0 det=0
-Xf25 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+25*tsub_lo} hi=0 det=1
-Xf26 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+26*tsub_lo} hi=0 det=2
-Xf27 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+27*tsub_lo} hi=0 det=3
-Xf28 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+28*tsub_lo} hi=0 det=0
-Xf29 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+29*tsub_lo} hi=0 det=1
-Xf30 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+30*tsub_lo} hi=0 det=2
-Xf31 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+31*tsub_lo} hi=0 det=3
+Xb s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_b} hi=0 sk=0 integ=0 calm=1
+Xf1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_f+0*tsub_lo} hi=0
+Xf2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_f+4*tsub_lo} hi=0
+Xf3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_f+8*tsub_lo} hi=0
+Xf4 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_f+12*tsub_lo} hi=0
+Xf5 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_f+16*tsub_lo} hi=0
+Xf6 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_f+20*tsub_lo} hi=0
+Xf7 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_f+24*tsub_lo} hi=0
+Xf8 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_f+28*tsub_lo} hi=0
 
 .tran {tstep} {tstop} 0 {tmax}
 .control

@@ -51,22 +51,10 @@ Vlevc levc 0 0
 Slev xcell.int lev levc 0 levsw
 Iint 0 xcell.int DC 0 AC 1
 
-Xlb0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lb} hi=0 det=0 sk=0 integ=0 calm=1
-Xlb1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lb+tsub_lo} hi=0 det=1 sk=0 integ=0 calm=1
-Xlb2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lb+2*tsub_lo} hi=0 det=2 sk=0 integ=0 calm=1
-Xlb3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lb+3*tsub_lo} hi=0 det=3 sk=0 integ=0 calm=1
-Xls0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_ls} hi=0 det=0
-Xls1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_ls+tsub_lo} hi=0 det=1
-Xls2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_ls+2*tsub_lo} hi=0 det=2
-Xls3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_ls+3*tsub_lo} hi=0 det=3
-Xhb0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hb} hi=1 det=0 sk=0 integ=0 calm=1
-Xhb1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hb+tsub_hi} hi=1 det=1 sk=0 integ=0 calm=1
-Xhb2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hb+2*tsub_hi} hi=1 det=2 sk=0 integ=0 calm=1
-Xhb3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hb+3*tsub_hi} hi=1 det=3 sk=0 integ=0 calm=1
-Xhs0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hs} hi=1 det=0
-Xhs1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hs+tsub_hi} hi=1 det=1
-Xhs2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hs+2*tsub_hi} hi=1 det=2
-Xhs3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hs+3*tsub_hi} hi=1 det=3
+Xlb s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_lb} hi=0 sk=0 integ=0 calm=1
+Xls s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_ls} hi=0
+Xhb s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_hb} hi=1 sk=0 integ=0 calm=1
+Xhs s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_hs} hi=1
 
 .tran {tstep} {tstop} 0 {tmax}
 .control

@@ -41,32 +41,14 @@ Vph2 ph2 0 PWL(0 {ul} {t_la} {ul} {t_la+tr} {ul+2*sl} {t_lc} {ul+2*sl} {t_lc+tr}
 Vph3 ph3 0 PWL(0 {ul} {t_la} {ul} {t_la+tr} {ul+3*sl} {t_lc} {ul+3*sl} {t_lc+tr} {ul+7*sl}
 + {t_hb} {ul+7*sl} {t_hb+tr} {uh} {t_ha} {uh} {t_ha+tr} {uh+3*sh} {t_hc} {uh+3*sh} {t_hc+tr} {uh+7*sh})
 
-Xlb0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lb} hi=0 det=0 sk=0 integ=0 calm=1
-Xlb1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lb+tsub_lo} hi=0 det=1 sk=0 integ=0 calm=1
-Xlb2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lb+2*tsub_lo} hi=0 det=2 sk=0 integ=0 calm=1
-Xlb3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lb+3*tsub_lo} hi=0 det=3 sk=0 integ=0 calm=1
-Xla0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_la} hi=0 det=0
-Xla1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_la+tsub_lo} hi=0 det=1
-Xla2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_la+2*tsub_lo} hi=0 det=2
-Xla3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_la+3*tsub_lo} hi=0 det=3
+Xlb s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_lb} hi=0 sk=0 integ=0 calm=1
+Xla s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_la} hi=0
 * high-range idle sub-frame between frames a and c: RANGE high, then low again (case 1)
 Xpre s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_pre} hi=1 det=3 sk=0 integ=0
-Xlc0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lc} hi=0 det=0
-Xlc1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lc+tsub_lo} hi=0 det=1
-Xlc2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lc+2*tsub_lo} hi=0 det=2
-Xlc3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_lc+3*tsub_lo} hi=0 det=3
-Xhb0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hb} hi=1 det=0 sk=0 integ=0 calm=1
-Xhb1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hb+tsub_hi} hi=1 det=1 sk=0 integ=0 calm=1
-Xhb2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hb+2*tsub_hi} hi=1 det=2 sk=0 integ=0 calm=1
-Xhb3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hb+3*tsub_hi} hi=1 det=3 sk=0 integ=0 calm=1
-Xha0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_ha} hi=1 det=0
-Xha1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_ha+tsub_hi} hi=1 det=1
-Xha2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_ha+2*tsub_hi} hi=1 det=2
-Xha3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_ha+3*tsub_hi} hi=1 det=3
-Xhc0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hc} hi=1 det=0
-Xhc1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hc+tsub_hi} hi=1 det=1
-Xhc2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hc+2*tsub_hi} hi=1 det=2
-Xhc3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hc+3*tsub_hi} hi=1 det=3
+Xlc s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_lc} hi=0
+Xhb s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_hb} hi=1 sk=0 integ=0 calm=1
+Xha s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_ha} hi=1
+Xhc s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_hc} hi=1
 
 .tran {tstep} {tstop} 0 {tmax}
 .control

@@ -3,7 +3,8 @@ Lewskim loop bench: SBDI loop gain and phase margin at the lowest background of 
 * RST closed, the skimmer idle under PRESET, DETCOM through 1 kohm. The loop is left whole:
 * an AC source in series with the DSENSE wire drives the OTA's (+) input, and with D_0's
 * closed-loop response H = (v(d0) - v(detcom))/v(sense), the loop gain is T = H/(1 - H).
-* T must start within 20 deg of 0 deg, else the loop is inverted or broken and the run fails.
+* T must start within 20 deg of 0 deg, else the loop is inverted or broken and its margin is
+* printed as 0 deg; so is a margin outside 0 to 180 deg.
 * gbw_hz is the OTA's own unity-gain frequency in the loop, v(otao)/(v(dsense) - v(inn)).
 * otao_v is printed at 50 nA and 1.4 uA through MI (the ends of its range) and at each margin.
 .include $ROOT/benches/lib/timing.spice
@@ -60,28 +61,29 @@ while r < 2
   let tph = 180/pi*cph(t)
   let ph0 = tph[0]
   if abs(ph0) gt 20
-    echo "loop: the loop gain starts at $&ph0 deg, not near 0 deg: inverted or broken loop"
-    quit 1
+    echo "loop: the loop gain starts at $&ph0 deg, not near 0 deg: an inverted or broken loop has no margin"
+    echo "pm_deg = 0"
+  else
+    meas ac fu when tdb=0 fall=1
+    meas ac phu find tph at=$&fu
+    let pm = 180 + phu
+    if pm lt 0
+      echo "loop: phase margin $&pm deg is below 0 deg"
+      let pm = 0
+    end
+    if pm gt 180
+      echo "loop: phase margin $&pm deg is above 180 deg, so the phase was not read whole"
+      let pm = 0
+    end
+    echo "pm_deg = $&pm"
+    echo "loop_fu_hz = $&fu"
+    let a = v(xcell.otao)/(v(dsense) - v(xcell.inn))
+    let adb = db(a)
+    meas ac fg when adb=0 fall=1
+    echo "gbw_hz = $&fg"
+    let a0 = adb[0]
+    echo "ota_gain_db = $&a0"
   end
-  meas ac fu when tdb=0 fall=1
-  meas ac phu find tph at=$&fu
-  let pm = 180 + phu
-  if pm lt 0
-    echo "loop: phase margin $&pm deg is below 0 deg"
-    quit 1
-  end
-  if pm gt 180
-    echo "loop: phase margin $&pm deg is above 180 deg"
-    quit 1
-  end
-  echo "pm_deg = $&pm"
-  echo "loop_fu_hz = $&fu"
-  let a = v(xcell.otao)/(v(dsense) - v(xcell.inn))
-  let adb = db(a)
-  meas ac fg when adb=0 fall=1
-  echo "gbw_hz = $&fg"
-  let a0 = adb[0]
-  echo "ota_gain_db = $&a0"
   let r = r + 1
 end
 .endc

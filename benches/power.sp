@@ -18,14 +18,8 @@ Vph0 ph0 0 PWL(0 {bg*1e6} {t_f} {bg*1e6} {t_f+tr} {(bg+sig)*1e6})
 Vph1 ph1 0 PWL(0 {bg*1e6} {t_f} {bg*1e6} {t_f+tr} {(bg+sig)*1e6})
 Vph2 ph2 0 PWL(0 {bg*1e6} {t_f} {bg*1e6} {t_f+tr} {(bg+sig)*1e6})
 Vph3 ph3 0 PWL(0 {bg*1e6} {t_f} {bg*1e6} {t_f+tr} {(bg+sig)*1e6})
-Xb0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_b} hi=0 det=0 sk=0 integ=0 calm=1
-Xb1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_b+tsub_lo} hi=0 det=1 sk=0 integ=0 calm=1
-Xb2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_b+2*tsub_lo} hi=0 det=2 sk=0 integ=0 calm=1
-Xb3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_b+3*tsub_lo} hi=0 det=3 sk=0 integ=0 calm=1
-Xf0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f} hi=0 det=0
-Xf1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+tsub_lo} hi=0 det=1
-Xf2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+2*tsub_lo} hi=0 det=2
-Xf3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_f+3*tsub_lo} hi=0 det=3
+Xb s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_b} hi=0 sk=0 integ=0 calm=1
+Xf s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_f} hi=0
 
 .tran {tstep} {tstop} 0 {tmax}
 .control

@@ -30,26 +30,11 @@ Vph3 ph3 0 PWL(0 {u} {t_fa} {u} {t_fa+tr} {u+s})
 * no calibration current for detector 0's sub-frame of frame c
 Icalx 0 calx PWL(0 0 {t_fc} 0 {t_fc+tr} {vdd} {t_fc+tsub_lo-tr} {vdd} {t_fc+tsub_lo} 0)
 
-Xb0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_b} hi=0 det=0 sk=0 integ=0 calm=1
-Xb1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_b+tsub_lo} hi=0 det=1 sk=0 integ=0 calm=1
-Xb2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_b+2*tsub_lo} hi=0 det=2 sk=0 integ=0 calm=1
-Xb3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_b+3*tsub_lo} hi=0 det=3 sk=0 integ=0 calm=1
-Xa0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_fa} hi=0 det=0
-Xa1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_fa+tsub_lo} hi=0 det=1
-Xa2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_fa+2*tsub_lo} hi=0 det=2
-Xa3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_fa+3*tsub_lo} hi=0 det=3
-Xbb0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_fb} hi=0 det=0
-Xbb1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_fb+tsub_lo} hi=0 det=1
-Xbb2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_fb+2*tsub_lo} hi=0 det=2
-Xbb3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_fb+3*tsub_lo} hi=0 det=3
-Xc0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_fc} hi=0 det=0
-Xc1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_fc+tsub_lo} hi=0 det=1
-Xc2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_fc+2*tsub_lo} hi=0 det=2
-Xc3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_fc+3*tsub_lo} hi=0 det=3
-Xd0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_fd} hi=0 det=0
-Xd1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_fd+tsub_lo} hi=0 det=1
-Xd2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_fd+2*tsub_lo} hi=0 det=2
-Xd3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_fd+3*tsub_lo} hi=0 det=3
+Xb s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_b} hi=0 sk=0 integ=0 calm=1
+Xa s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_fa} hi=0
+Xbb s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_fb} hi=0
+Xc s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_fc} hi=0
+Xd s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_fd} hi=0
 
 .tran {tstep} {tstop} 0 {tmax}
 .control

@@ -1,8 +1,9 @@
 * Control phases of the Lewskim cell from timing.spice: a stand-in for the sequencer.
 * Each `subframe` instance draws the windows of one sub-frame (one detector, one range)
 * as currents into shared summing nodes, and `phase_drivers` clips each sum to a logic
-* level, so back-to-back windows of one line join without a glitch:
-*   Xsf1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0=1u hi=0 det=0
+* level, so back-to-back windows of one line join without a glitch. A `frame` is four
+* sub-frames, detectors 0 to 3:
+*   Xa s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0=1u hi=0
 * sk=0 integ=0 calm=1 is a background sub-frame: the skimmer idles under PRESET, nothing
 * is integrated, and the calibration source takes the detector's current over the last
 * tcalm of the skim window (CALM). sk=0 alone integrates the detector's whole current.
@@ -56,6 +57,16 @@ Irng 0 srng PWL(0 0 {t0} 0 {t0+tr} {hi*vdd} {tend} {hi*vdd} {tend+tr} 0)
 * background sub-frame: the calibration source samples at the end of skim
 Icalm 0 scalm PWL(0 0 {te-tcalm} 0 {te-tcalm+tr} {calm*vdd} {te-tr} {calm*vdd} {te} 0)
 .ends subframe
+
+* a frame: detectors 0 to 3 in turn, each a sub-frame as above
+.subckt frame s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre
++ params: t0=1u hi=0 sk=1 integ=1 calm=0
+.param ts = {hi ? tsub_hi : tsub_lo}
+X0 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t0} hi={hi} det=0 sk={sk} integ={integ} calm={calm}
+X1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t0+ts} hi={hi} det=1 sk={sk} integ={integ} calm={calm}
+X2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t0+2*ts} hi={hi} det=2 sk={sk} integ={integ} calm={calm}
+X3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t0+3*ts} hi={hi} det=3 sk={sk} integ={integ} calm={calm}
+.ends frame
 
 .subckt phase_drivers s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre
 + lSEL0 lSEL1 lSEL2 lSEL3 lCAL lPHI1 lPHI2 lSKIM lRST lSTEER lSH lRANGE lCALM lPRESET
