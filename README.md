@@ -56,7 +56,7 @@ signoff/lewskim.toml skim --corner ss_cold` with its 50 fixed seeds.
 | main_function (inl.full_signal_v) | 0.45 to 0.65 V | 0.544 | 0.488 | 0.606 | 0.545 | 0.542 |
 | model_agreement (model.model_error_mv) | at most 6 mV | not built (pending) | | | | |
 | output_noise_stretch | at most 1.0 mV (stretch) | 1.26 | 1.14 | 1.40 | 1.28 | 1.23 |
-| frame_to_frame (frames.frame_diff_mv) | at most 1 mV (stretch) | 0.0002 | | | | |
+| frame_to_frame (frames.frame_diff_mv) | at most 1 mV (stretch) | 0.0002 | 0.0002 to 0.0091 over the five corners (signoff run) | | | |
 | sequencer rows | | not built (pending) | | | | |
 | dark_residual (dark.dark_residual_pct), project row | -0.5 to 0.5 % | 0.019 to 0.104 | 0.049 to 0.121 | 0.013 to 0.075 | 0.040 to 0.228 | 0.005 to 0.037 |
 | park_bias (park.park_bias_mv), project row | -2 to 2 mV | -0.95 | -0.86 | -1.17 | -1.10 | -0.97 |
@@ -101,6 +101,11 @@ On a fresh clone, with ngspice 45 on PATH and `PDK_ROOT` set, `make venv` and th
 sim` give the transfer plot. The Makefile puts `build/venv/bin` first on PATH for every
 target. While designing, run one bench at one corner: `signoff sim signoff/lewskim.toml
 BENCH --corner tt --samples 0`.
+
+`bash .ci/run` on a clean clone with an empty HOME took 14 min 7 s on this 8-core machine
+(2026-12-22): 69 pytest tests and `signoff run` (five corners side by side, the skim bench
+for 50 mismatch seeds at ss_cold, eight planted faults), SIGNOFF OPEN with every failure on
+`signoff/pending`. The table above agrees with that run's spec table.
 
 `make test` is what CI runs. `.ci/run` installs the apt packages it uses when they are
 missing (make, patch, ngspice, python3, python3-venv), stops with a message when ngspice is
