@@ -58,6 +58,7 @@ XMPR2 NPR   VPRE  VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 
 
 * VCM, the gate bias of the four drain cascodes
 * three 30 nA copies of the reference stack: MA at 0.03 of its W/L, MB as 14 legs of L 11
+* copy into the mirror's diode
 XGMAP GPG IBIAS GXP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGMBP1 GXP IBIAS GBP1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGMBP2 GBP1 IBIAS GBP2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -74,6 +75,7 @@ XGMBP12 GBP11 IBIAS GBP12 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 
 XGMBP13 GBP12 IBIAS GBP13 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGMBP14 GBP13 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* copy that biases the first level shift
 XGMA1 GN1 IBIAS GX1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGMB11 GX1 IBIAS GB11 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGMB12 GB11 IBIAS GB12 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -90,6 +92,7 @@ XGMB112 GB111 IBIAS GB112 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 
 XGMB113 GB112 IBIAS GB113 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGMB114 GB113 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* copy that biases the second level shift
 XGMA2 GN2 IBIAS GX2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGMB21 GX2 IBIAS GB21 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XGMB22 GB21 IBIAS GB22 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

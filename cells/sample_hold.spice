@@ -26,6 +26,7 @@ XCH HOLD VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 CWHOLD HOLD VSS 5f
 .ends sample_hold
 
+* minimum-size local logic, each drives one switch gate
 .subckt sample_hold_inv Y A VDD VSS
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
