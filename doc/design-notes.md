@@ -35,13 +35,13 @@ Runs are of 2026-12-21 for the first cut (items marked so) and of 2026-12-22 oth
    change already near its level. 50 nA right after 100 nA settles to 0.00008 % over the last
    10 us of memorize at ff_hot, so the low range keeps its 60 us memorize.
 5. **One W 9 device for the 9x section** carried more than nine tenths of the current in the
-   high range, which left the 1x section about 20 mV less saturation margin. The 9x section
-   is nine W 1 units.
+   high range, which left the 1x section about 20 mV less saturation margin (skimmer_memory
+   block bench). The 9x section is nine W 1 units.
 6. **A W 2 memory made the error worse.** The lvt L 20 memory's Early voltage is only 3.5 to
    5 V at VSD 0.3 V (8 to 17 V at 0.4 V), so its model VDsat does not show where its output
    conductance gets small. With an L 1 cascode moving its drain 11 mV, the skim error was
    0.35 % at tt and 0.66 % at ff_hot. The memory stays W/L 1/20 with L 3 cascodes (drain
-   moves 3 to 4 mV at tt).
+   moves 3 to 4 mV at tt; skimmer_memory block bench).
 7. **A single memory-replica diode could not make VCS.** It gave VDD - VCS = 0.84 V at
    ff_hot, above that corner's upper edge of 0.80 V, while fs_cold needed more. The window
    follows the weak-inversion cascode's temperature drift, which a strong-inversion diode
@@ -52,8 +52,8 @@ Runs are of 2026-12-21 for the first cut (items marked so) and of 2026-12-22 oth
    _memorize_mv -12.1), because a diode-connected memory at VSG 0.48 V leaves it too little
    room there. That corner is the skimmer's worst, at 0.19 %.
 8. **ngspice's default gmin drained the held gates.** 1e-12 S on every junction pulled about
-   4 pA out of MEMG at ff_hot (about 0.1 %), where the real leakage is about 1 pA. The
-   sign-off configuration sets gmin to 1e-14 for every bench.
+   4 pA out of MEMG at ff_hot (about 0.1 %, skimmer_memory block bench), where the real
+   leakage is about 1 pA. The sign-off configuration sets gmin to 1e-14 for every bench.
 
 ## SBDI front end and its bias
 
@@ -68,16 +68,17 @@ Runs are of 2026-12-21 for the first cut (items marked so) and of 2026-12-22 oth
 11. **A stacked replica could not set VCM.** Two stacked diodes (MC over MI) fall about
    2.3 mV/K against the 0.6 mV/K of the window between MI keeping 4 UT of VDS at 1.4 uA and
    MC saturated at INT's bottom. VCM is two standard-over-lvt level shifts on the reference
-   gate (1.115 to 1.222 V over the corners, 80 to 91 nA).
+   gate (1.115 to 1.222 V over the corners, 80 to 91 nA; int_chain block bench).
 12. **Unequal pfet widths broke a 2:1 mirror** in the VCM generator (38 against 35.5 nA), as
-   W 1 and W 2 fall in different model bins. The mirror uses equal units.
+   W 1 and W 2 fall in different model bins (int_chain block bench). The mirror uses equal units.
 13. **Held detectors followed the cascode's kick.** When SKIM opened, X_k fell up to 0.3 V and
    kicked VCM about 90 mV through MC_k, which moved every held MI's drain and a held D_k by
-   1.2 mV. VCM carries a 1 pF MIM inside sbdi: 3 mV of kick.
+   1.2 mV (sbdi_park block bench). VCM carries a 1 pF MIM inside sbdi: 3 mV of kick.
 14. **MI at W 8 drove OTAO to 0.956 V at fs_cold** (review R6), since in memorize the cascode
    leaves MI only 4 to 5 UT of VDS. MI is W/L 12/1: OTAO 0.636 V (50 nA, sf_hot) to 0.944 V
    (1.4 uA, fs_cold), loop sims.
-15. **VRST 1.2 V left MC_k no room at 85 C.** VRST and VDUMP are 1.3 V.
+15. **VRST 1.2 V left MC_k no room at 85 C** (int_chain block bench, MC_k's saturation margin at
+   INT's bottom). VRST and VDUMP are 1.3 V.
 16. **Parked detectors were held by an ideal level** (review R11). A deselected MI now keeps the
    gate voltage that the OTA last set, on a 0.5 pF MIM behind gsel with half-size dummies.
 17. **The held gate caught the loop still recovering from SKIM's release.** SKIM opened after
@@ -91,7 +92,8 @@ Runs are of 2026-12-21 for the first cut (items marked so) and of 2026-12-22 oth
 ## OTA
 
 18. **First cut had 55 dB of gain** (first cut): the NMOS mirror sat in triode. A bias stack
-   whose middle node copies the mirror's drain gives at least 81.7 dB over OUT 0.45 to 0.95 V.
+   whose middle node copies the mirror's drain gives at least 81.7 dB over OUT 0.45 to 0.95 V
+   (ota_ac block bench).
 19. **The OTA's noise from 1 Hz was most of the budget** (review R16). Integrated from 1 Hz, as
    nothing double-samples its 1/f noise through the 100 kohm shunt, the OTA's term was 1.41
    to 1.59 mV of a 1.69 to 1.98 mV total at 85 C (noise sims). Per device, the input pair,
@@ -103,10 +105,12 @@ Runs are of 2026-12-21 for the first cut (items marked so) and of 2026-12-22 oth
    degeneration's drop at the hot corners does not allow.
 20. **A poly degeneration failed a crossing.** res_high_po lost gain at OUT 0.45 V at ff,
    1.98 V, 85 C with high resistors (75.7 dB), since its drop does not follow the bias
-   block's triode replica. The degeneration stays triode nfets.
+   block's triode replica (ota_ac block bench at that crossing). The degeneration stays
+   triode nfets.
 21. **An hvt pair with its n-well on its source** left 0.03 V across the pair at ff_hot
-   (43 dB). Its n-well is at VDD.
-22. **An lvt input pair caps OUT near 0.55 V at ff_hot** (first cut), so the pair is not lvt.
+   (43 dB, ota_ac block bench). Its n-well is at VDD.
+22. **An lvt input pair caps OUT near 0.55 V at ff_hot** (first cut, ota_ac block bench), so
+   the pair is not lvt.
 
 ## Integrator, sample-and-hold, follower
 
