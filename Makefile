@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PY ?= python3
 GMID_JOBS ?= 4
 
-.PHONY: venv sim test tables pytest signoff crossings clean
+.PHONY: venv sim test tables pytest layout layout-plot signoff crossings clean
 
 venv: $(VENV)/.installed
 
@@ -31,8 +31,17 @@ tables: venv
 pytest: venv
 	$(PY) -m pytest -q -p no:cacheprovider tests
 
-signoff: venv
-	signoff run $(CONFIG)
+# the drawn skimmer and OTA into build/gds (not committed)
+layout: venv
+	$(PY) layout/core.py
+
+layout-plot: layout
+	$(PY) tools/plot_layout.py doc/layout.png build/gds/skimmer.gds build/gds/ota.gds
+
+# every configuration in signoff/, all of them run even when one fails
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+signoff: venv layout
+	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 test: tables pytest signoff
 

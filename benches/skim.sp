@@ -41,12 +41,25 @@ Xhb s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0
 Xhs s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_hs} hi=1
 Xhs4 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_hs+4*tsub_hi} hi=1 det=0
 
+* margin replicas on sensing E sources, since the skimmer's device names do not survive extraction
+Esense_vddsk sense_vddsk 0 VDDSK 0 1
+Esense_a1 sense_a1 0 xcell.xskim.a1 0 1
+Esense_memg sense_memg 0 xcell.xskim.memg 0 1
+Esense_sko sense_sko 0 xcell.xskim.sko 0 1
+Esense_vcs sense_vcs 0 xcell.vcs 0 1
+Esense_mcd sense_mcd 0 xcell.xskim.mcd 0 1
+Esense_ical sense_ical 0 ICAL 0 1
+Esense_mo sense_mo 0 xcell.xskim.mo 0 1
+XREP_MEM1 sense_a1 sense_memg sense_vddsk sense_vddsk sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XREP_CAS1 sense_sko sense_vcs sense_a1 sense_vddsk sky130_fd_pr__pfet_01v8_lvt W=8 L=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XREP_CO sense_mcd sense_ical sense_mo 0 sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
 .tran {tstep} {tstop} 0 {tmax}
 .control
 save i(vddsk) i(vdet0) i(vdet1) i(vdet2) i(vdet3) v(d2) v(detcom)
-+ @m.xcell.xskim.xmp_mem1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcell.xskim.xmp_mem1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xcell.xskim.xmp_cas1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xcell.xskim.xmp_cas1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-+ @m.xcell.xskim.xmn_co.msky130_fd_pr__nfet_01v8[vds] @m.xcell.xskim.xmn_co.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xrep_mem1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xrep_mem1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xrep_cas1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xrep_cas1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xrep_co.msky130_fd_pr__nfet_01v8[vds] @m.xrep_co.msky130_fd_pr__nfet_01v8[vdsat]
 + p_tsub_lo p_tsub_hi p_tskimend_lo p_tskimend_hi p_tmem_lo p_tmem_hi p_tcalm p_tls p_thb p_ths
 run
 set wr_singlescale
@@ -105,9 +118,9 @@ echo "hi_max_after_min 3 $&a_hb3 $&hb3 $&a_hs3 $&hs3 figure" >> skim_cases.txt
 echo "hi_steady 0 $&a_hb $&hb $&a_hs4 $&hs4 figure" >> skim_cases.txt
 
 * saturation margins at the end of memorize and of skim, sub-frames 1 and 2 of each range
-let mm = abs(@m.xcell.xskim.xmp_mem1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcell.xskim.xmp_mem1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mc = abs(@m.xcell.xskim.xmp_cas1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xcell.xskim.xmp_cas1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let mo = abs(@m.xcell.xskim.xmn_co.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xcell.xskim.xmn_co.msky130_fd_pr__nfet_01v8[vdsat])
+let mm = abs(@m.xrep_mem1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrep_mem1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mc = abs(@m.xrep_cas1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xrep_cas1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let mo = abs(@m.xrep_co.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xrep_co.msky130_fd_pr__nfet_01v8[vdsat])
 let tml = v(p_tmem_lo)[0]
 let tmh = v(p_tmem_hi)[0]
 let skl = v(p_tskimend_lo)[0]

@@ -39,14 +39,4 @@ XC1C OUT VSS sky130_fd_pr__cap_mim_m3_1 W=25.3 L=25.3
 XC1D OUT VSS sky130_fd_pr__cap_mim_m3_1 W=25.3 L=25.3
 XC1E OUT VSS sky130_fd_pr__cap_mim_m3_1 W=25.3 L=25.3
 XC1F OUT VSS sky130_fd_pr__cap_mim_m3_1 W=25.3 L=25.3
-
-* WIRE-EST S across the pair and the tail
-CWS  S   VSS 15f
-* WIRE-EST D1 and D2 from the pair to the pmos cascodes
-CWD1 D1  VSS 10f
-CWD2 D2  VSS 10f
-* WIRE-EST G from the cascodes to the mirror gates
-CWG  G   VSS 15f
-* WIRE-EST OUT to the load array
-CWO  OUT VSS 15f
 .ends ota

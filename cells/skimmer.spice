@@ -116,17 +116,6 @@ XMSPP VPRE PRESETB MEMF VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.122 a
 * skim switch into X_k
 * SKB sits at 0.4 to 0.7 V, so an nfet keeps VGS of 0.9 V or more at 1.62 V
 XMS_SKIM SKO SKIM SKB VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* WIRE-EST MEMG between the memory, C0, C2 and the PHI1 and range switches
-CW_MEMG MEMG VSS 10f
-* WIRE-EST MEMF between C1, C2 and the PHI1, PHI2 and preset switches
-CW_MEMF MEMF VSS 10f
-* WIRE-EST SKO from the cascodes to the CAL, PHI2 and SKIM switches
-CW_SKO SKO VSS 20f
-* WIRE-EST G9 across the 9x section
-CW_G9 G9 VSS 10f
-* WIRE-EST N9 from the 9x cascode to the range switch
-CW_N9 N9 VSS 10f
 .ends skimmer
 
 * minimum-size local logic
