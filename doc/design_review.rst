@@ -12,6 +12,12 @@ at the five corners of the specification on 2026-12-22, unless another command i
 "block bench" is ``tools/blocksim`` on a deck in ``benches/blocks/``. Crossings are the
 same benches under ``benches/crossings.toml`` (``make crossings``).
 
+Once the skimmer and the OTA were drawn, ``signoff run signoff/lewskim.toml`` in ``.ci/run``
+of 2026-12-22 ran every row at every corner again with both cells extracted from their
+layout. Every row that these findings bear on is met there too (README, Results). The
+planted faults ``range_gate_swapped`` and ``dummy_wrong_phase`` now change the layout as
+well as the schematic, since the skimmer is simulated from its layout.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 28 8 30 28

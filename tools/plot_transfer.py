@@ -52,7 +52,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("transfer")
     parser.add_argument("png")
-    parser.add_argument("--title", default="Lewskim transfer, schematic, tt")
+    parser.add_argument("--title", default="Lewskim transfer, skimmer and OTA extracted, tt")
     parser.add_argument("--low-background-na", type=float, default=100.0,
                         help="background of the low range, nA (the inl bench's 100 nA)")
     parser.add_argument("--high-background-ua", type=float, default=1.0,

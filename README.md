@@ -10,9 +10,10 @@ of ten times that detector's background and returns it into the injection transi
 drain, under a drain cascode, so only the signal reaches the integration node (12 us,
 0.88 pF or 8.8 pF by a range pin). The result is sampled and buffered to the column.
 
-Every block is a hand-written SPICE subcircuit, simulated as schematic with estimated wire
-loads. Nothing is drawn yet. `signoff/pending` lists every figure not yet met and every
-part of the specification not yet built.
+Every block is a hand-written SPICE subcircuit. The skimmer and the OTA are drawn
+(`layout/core.py`), and every bench simulates their netlists as extracted from the layout;
+the other blocks are simulated as schematics with estimated wire loads. `signoff/pending`
+lists every figure not yet met and every part of the specification not yet built.
 
 ## Block diagram
 
@@ -34,14 +35,53 @@ part of the specification not yet built.
 Blocks, one file each in `cells/`: `bias`, `ota`, `skimmer`, `sbdi`, `integrator`,
 `sample_hold`, `follower`, and the top `lewskim_cell`, which wires them.
 
-## Results (schematic)
+## Results
 
-Every figure is from `signoff sim signoff/lewskim.toml BENCH --corner C --samples 0` on
-2026-12-22, on the schematic with its estimated wire loads, at the specification's five
-corners (tt; ss_cold: ss, 1.62 V, -40 C, R and C high; ff_hot: ff, 1.98 V, 85 C, R and C
-low; sf_hot: sf, 1.62 V, 85 C; fs_cold: fs, 1.98 V, -40 C). The noise rows are at 85 C at
-every corner and are estimates from .noise. The mismatch row is `signoff sim
-signoff/lewskim.toml skim --corner ss_cold` with its 50 fixed seeds.
+### Extracted skimmer and OTA
+
+Every figure is from `signoff run signoff/lewskim.toml` in `.ci/run` on a clean clone on
+2026-12-22, with the skimmer and the OTA simulated from their extracted layout (capacitance
+only) and the other blocks as schematics with their estimated wire loads. The corners are
+the specification's five (tt; ss_cold: ss, 1.62 V, -40 C, R and C high; ff_hot: ff, 1.98 V,
+85 C, R and C low; sf_hot: sf, 1.62 V, 85 C; fs_cold: fs, 1.98 V, -40 C). The noise rows are
+at 85 C at every corner and are estimates from .noise. The mismatch row is the skim bench
+at ss_cold with 50 fixed seeds. signoff prints these rows as "met on the schematic",
+because some blocks of the cell are not drawn.
+
+| row (bench.figure) | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|
+| skim_error (skim.skim_error_pct) | -2 to 2 % | -0.003 to 0.035 | -0.045 to -0.026 | 0.074 to 0.191 | 0.010 to 0.083 | 0.018 to 0.086 |
+| skim_mismatch (skim.skim_worst_pct, 50 seeds) | mean +- 3 sigma in -3 to 3 % | | -1.41 to 1.07 | | | |
+| inl (inl.inl_pct) | at most 0.1 % | 0.010 | 0.029 | 0.029 | 0.027 | 0.007 |
+| injection_efficiency (inj.inj_eff_pct) | at least 99 % | 99.98 | 99.91 | 99.98 | 99.98 | 99.93 |
+| phase_margin (loop.pm_deg) | at least 60 deg | 71.0 | 71.4 | 68.7 | 70.7 | 71.4 |
+| output_noise (noise.out_noise_mv, 85 C) | at most 2.0 mV | 1.24 | 1.12 | 1.38 | 1.26 | 1.22 |
+| power (power.power_uw) | at most 15 uW | 11.31 | | | | |
+| typical_run (inl.full_signal_v) | 0.52 to 0.57 V, tt | 0.544 | | | | |
+| main_function (inl.full_signal_v) | 0.45 to 0.65 V | 0.544 | 0.488 | 0.614 | 0.545 | 0.543 |
+| model_agreement (model.model_error_mv) | at most 6 mV | not built (pending) | | | | |
+| output_noise_stretch | at most 1.0 mV (stretch) | 1.24 | 1.12 | 1.38 | 1.26 | 1.22 |
+| frame_to_frame (frames.frame_diff_mv) | at most 1 mV (stretch) | 0.0001 | 0.0001 | 0.0002 | 0.0006 | 0.0001 |
+| sequencer rows | | not built (pending) | | | | |
+| dark_residual (dark.dark_residual_pct), project row | -0.5 to 0.5 % | 0.021 to 0.139 | 0.056 to 0.158 | 0.014 to 0.086 | 0.043 to 0.244 | 0.006 to 0.039 |
+| park_bias (park.park_bias_mv), project row | -2 to 2 mV | -0.95 | -0.87 | -1.23 | -1.10 | -0.95 |
+| recovery (recovery.recovery_mv), project row | -0.6 to 0.6 mV | -0.010 | -0.002 | -0.013 | -0.022 | -0.003 |
+| range_history (history.range_change_mv), project row | -0.6 to 0.6 mV | 0.0002 | 0.001 | 0.0001 | 0.0001 | 0.0003 |
+| int_switches (switches.ron_kohm), project row | at most 50 kohm | 10.3 | 31.5 | 8.5 | 14.9 | 7.7 |
+
+The drawn cells' own rows, from `signoff run signoff/skimmer.toml` and `signoff run
+signoff/ota.toml` in the same CI run, with the cell extracted and its bias block as
+schematic (both on `signoff/pending`, because the bias block is not drawn):
+
+| row (bench.figure) | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| memorized_error (skimmer_error.mem_error_worst_pct), 50 nA and 1 uA | -1 to 1 % | 0.044 | -0.039 | 0.197 |
+| gain (ota_gain.gain_db_min), OUT 0.45 to 0.95 V | at least 80 dB | 91.05 | 93.80 | 83.13 |
+
+### Schematic
+
+Before the skimmer and the OTA were drawn, every block ran as schematic, from `signoff sim
+signoff/lewskim.toml BENCH --corner C --samples 0` on 2026-12-22 at the same corners:
 
 | row (bench.figure) | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
@@ -67,16 +107,44 @@ signoff/lewskim.toml skim --corner ss_cold` with its 50 fixed seeds.
 Where a row prints more than one value (both ranges, several backgrounds), the table gives
 the worst, or the span. The power bench also prints power_idle_uw, 11.45 uW over a
 background frame with the preset's sink current from VDDSK counted. Crossings of the
-specification's ranges outside these corners are in `doc/design-notes.md` (Crossings).
+specification's ranges outside these corners, run on the schematic, are in `doc/design-notes.md`
+(Crossings).
 
 Whole-cell transfer at tt, both ranges, at the inl bench's backgrounds (100 nA low, 1 uA
 high), with OUT's residual from its line fit (`make sim`, which runs `signoff sim
-signoff/lewskim.toml inl --corner tt`, 2026-12-22):
+signoff/lewskim.toml inl --corner tt`, 2026-12-22, the skimmer and the OTA extracted):
 
 ![transfer](doc/transfer_tt.png)
 
 `doc/transfer_tt.png` is generated: `make sim` writes it with `tools/plot_transfer.py` from
 the inl bench's `transfer.txt`.
+
+## Layout
+
+`layout/core.py` draws the skimmer and the OTA with gdstk into `build/gds/` (`make layout`).
+It holds a few device primitives (a MOS with fingers and a gate bar, tap strips and
+columns, a MIM unit, via stacks) and places every device and wire by hand. The skimmer's
+small devices sit in two rows with a channel of metal-2 tracks beside each, and the script
+packs those tracks from the left. No GDS is committed.
+
+| cell | size | matching |
+|---|---|---|
+| skimmer | 289 x 95 um | 10:1 mirror as eleven 72/10 units in one row, the output unit in the centre and a dummy at each end, with a p-tap column between units; the drain cascodes in a row above in the same order; the memory's 1x and nine 9x units in one column with the 1x in the middle and dummies at the ends (the 9x centroid lies 1.2 um from the 1x); C1, C2 and C0 side by side above the switches, MEMG on its own tracks with VDDSK between it and every control line |
+| ota | 94 x 142 um | input pair in two rows of 2-finger units, ABBA and BAAB, dummies at the row ends; mirror ABBA; degeneration 2 x 2 cross-coupled; cascodes mirror-imaged about the centre line; six 25.3 um MIM units as a 2 x 3 array |
+
+Both cells pass the kit's KLayout deck and Magic's full rules with no violation, match their
+schematics in LVS (skimmer 72 devices and 13 ports, OTA 19 devices and 8 ports) and are
+extracted with capacitance only (935 fF and 1239 fF of wiring). `signoff/skimmer.toml` and
+`signoff/ota.toml` hold these checks and one row each: the skimmer's memorized-current error
+at 50 nA and 1 uA (within 1 %) and the OTA's gain over OUT 0.45 to 0.95 V (at least 80 dB).
+Both benches bias their cell from the bias block, which is not drawn, so signoff cannot judge
+those rows as extracted, and they stand on `signoff/pending` with their figures. A planted
+layout fault (the mirror's output unit drawn onto the input units' drain strap) fails LVS.
+
+![layout](doc/layout.png)
+
+`doc/layout.png` is generated: `make layout-plot` draws it from the GDS with
+`tools/plot_layout.py`.
 
 ## Tools this project needs
 
@@ -87,6 +155,8 @@ the inl bench's `transfer.txt`.
   benches, so ngspice is built from its source.
 - The sky130A kit under `$PDK_ROOT` (`libs.tech/combined` models, `libs.ref/sky130_fd_sc_hd`
   for the control buffers). Nothing falls back to a default path.
+- Magic, Netgen and KLayout on PATH, for signoff's DRC, LVS and extraction of the drawn
+  cells.
 - python3 with its venv module. The Python packages (numpy, matplotlib, pytest, gdstk) are
   pinned in `requirements.txt` and installed into `build/venv` by `make venv`.
 
@@ -94,7 +164,9 @@ the inl bench's `transfer.txt`.
 
     make venv       # build/venv with the packages pinned in requirements.txt
     make sim        # typical whole-cell transfer of both ranges at tt, and doc/transfer_tt.png
-    make test       # gm/ID tables, pytest, and signoff run signoff/lewskim.toml
+    make layout     # the skimmer's and the OTA's GDS into build/gds
+    make layout-plot  # doc/layout.png from that GDS
+    make test       # gm/ID tables, pytest, the GDS, and signoff run on every configuration in signoff/
     make crossings  # the shortest whole-cell benches at the crossings, outside CI
 
 On a fresh clone, with ngspice 45 on PATH and `PDK_ROOT` set, `make venv` and then `make
@@ -108,7 +180,7 @@ for 50 mismatch seeds at ss_cold, eight planted faults), SIGNOFF OPEN with every
 `signoff/pending`. The table above agrees with that run's spec table.
 
 `make test` is what CI runs. `.ci/run` installs the apt packages it uses when they are
-missing (make, patch, ngspice, python3, python3-venv), stops with a message when ngspice is
+missing (make, patch, ngspice, magic, netgen-lvs, klayout, python3, python3-venv), stops with a message when ngspice is
 older than 45 or `$PDK_ROOT` holds no sky130A, makes `build/venv` and puts it first on PATH
 (signoff's post commands call python3), prints `signoff/pending`, and calls `make test`.
 
@@ -126,9 +198,12 @@ older than 45 or `$PDK_ROOT` holds no sky130A, makes `build/venv` and puts it fi
   `tools/noise_terms.py` the noise estimate from the noise bench's spectra; `tools/blocksim`
   one block deck at one corner of the specification, with the model files that signoff
   includes for it (R and C corners included); `tools/plot_transfer.py` the transfer plot.
+- `layout/core.py` the skimmer's and the OTA's layout; `tools/plot_layout.py` the layout
+  plot.
 - `tests/` pytest for the tools; `tests/faults/` planted bugs (patches) that the
   configuration's `[[fault]]` entries apply to a copy.
-- `signoff/` the configuration, the locked limits (an equal copy of the specification's
+- `signoff/` the whole cell's configuration (`lewskim.toml`), the drawn cells' own
+  (`skimmer.toml`, `ota.toml`), the locked limits (an equal copy of the specification's
   locked file), `pending`.
 - `doc/` design notes (`design-notes.md`), the review table (`design_review.rst`), the
-  transfer plot.
+  transfer and layout plots.

@@ -173,6 +173,47 @@ Runs are of 2026-12-21 for the first cut (items marked so) and of 2026-12-22 oth
    .noise run with pts_per_summary names device spectra `onoise.DEVICE` as well as
    `onoise_DEVICE`.
 
+## Layout
+
+Runs in this section are `signoff run signoff/skimmer.toml --only drc,lvs,pex` (and the same
+for the OTA), and `signoff sim CONFIG BENCH --corner C` with the cells extracted, of
+2026-12-22.
+
+35. **Latch-up taps.** The OTA's first drawing failed Magic's LU.3 at 39 points on the
+   pair's and the pmos cascodes' 30 um fingers, and LU.2 on its nmos rows; the skimmer's
+   36 um mirror units and the top of its memory column failed the same way, with diffusion
+   more than 15 um from a tap. The pair is now two rows of 15 um fingers with an n tap
+   between them, cross-coupled so that it is common-centroid in both directions. n-tap
+   columns stand beside and between the pmos cascodes, p taps between every nmos row, a p-tap
+   column beside every mirror unit, and an n tap over the memory column.
+36. **LVS kept the pair's dummies.** Their gates were on VDD, and signoff's LVS drops a
+   dummy only when its gate, drain and source share one net. Each dummy's gate is tied to its
+   outer strip.
+37. **The first via stack to metal 3 failed via2's enclosure** (KLayout via2.5, Magic
+   via2.4a). Its 0.32 um square metal-2 pad left 0.06 um on every side, and via2 needs
+   0.085 um on two. `via13` uses a 0.28 by 0.37 um pad.
+38. **A single gate under 0.27 um cannot enclose its bar contact.** Magic reported licon.1
+   and licon.8 on every such switch, and the KLayout deck did not. The poly is widened to
+   0.27 um under the contact.
+39. **The extracted skimmer's 1 uA error was 0.71 % at tt** (0.049 % as schematic). G9,
+   which is MEMG in the high range, ran some 50 um beside SKO and N9 with 4.1 fF to each,
+   and both swing at skim. G9 now takes MEMG's shielded tracks and one riser clear of the
+   control tracks, and the error is 0.044 % (skimmer_error bench).
+40. **MEMG coupled 1.29 fF to P1B against 0.10 fF to P1**, and MEMF 1.96 fF to P1B, because
+   P1B's riser stood at the switches and dragged its track past both nodes. The logic's
+   risers now stand at their drains: MEMG has 0.15 fF to P1B and 0.12 fF to P1.
+41. **LVS refused the skimmer's n row's VSS.** Three p-tap strips met only through the
+   substrate. Metal 1 joins them at both ends of the cell.
+42. **OUT's extracted load is high.** Magic reports 355 fF from OUT to VSS, most of it at
+   the edges of the six load units' plates, which the MIM model's perimeter term holds in
+   part. The load is taken as extracted. It lowers the OTA's unity-gain frequency by about
+   5 %, which is the safe side for the phase margin.
+43. **Device probes do not survive extraction.** The skim bench read the memory's and the
+   cascodes' VDS - VDsat from the skimmer's device names, which the extracted netlist
+   renumbers. Three kit devices of the same sizes outside the cell now copy those devices'
+   terminal voltages through E sources and are probed instead. They agreed with the device
+   probes within 0.05 mV at tt, ss_cold and ff_hot on the schematic.
+
 ## Crossings
 
 The shortest whole-cell benches (skim, dark, inl, inj, loop, noise, park, recovery,
