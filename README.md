@@ -174,10 +174,12 @@ sim` give the transfer plot. The Makefile puts `build/venv/bin` first on PATH fo
 target. While designing, run one bench at one corner: `signoff sim signoff/lewskim.toml
 BENCH --corner tt --samples 0`.
 
-`bash .ci/run` on a clean clone with an empty HOME took 14 min 7 s on this 8-core machine
-(2026-12-22): 69 pytest tests and `signoff run` (five corners side by side, the skim bench
-for 50 mismatch seeds at ss_cold, eight planted faults), SIGNOFF OPEN with every failure on
-`signoff/pending`. The table above agrees with that run's spec table.
+`bash .ci/run` on a clean clone with an empty HOME took 21 min 7 s on this 8-core machine
+(2026-12-22): 69 pytest tests, the GDS, and `signoff run` on `lewskim.toml` (five corners
+side by side, the skim bench for 50 mismatch seeds at ss_cold, eight planted faults),
+`skimmer.toml` (DRC, LVS, extraction, its row at three corners, the layout fault) and
+`ota.toml`. Each ended SIGNOFF OPEN with every failure on `signoff/pending`. The tables above
+agree with that run's spec tables.
 
 `make test` is what CI runs. `.ci/run` installs the apt packages it uses when they are
 missing (make, patch, ngspice, magic, netgen-lvs, klayout, python3, python3-venv), stops with a message when ngspice is
