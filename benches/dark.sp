@@ -42,7 +42,7 @@ Xhd4 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subfram
 
 .tran {tstep} {tstop} 0 {tmax}
 .control
-save v(xcell.int) p_tld p_thd p_tsub_lo p_tsub_hi p_tskimend_lo p_tskimend_hi p_trso p_tint
+save v(xcell.int) p_tld p_thd p_tsub_lo p_tsub_hi p_tskimend_lo p_tskimend_hi p_trso p_tint p_tread_int
 + p_bg0 p_bg1 p_bg2 p_bg3 p_siglo p_sighi
 run
 let bgs = vector(4)
@@ -69,7 +69,7 @@ while r < 2
   let j = 0
   while j < 5
     let ta = t0 + j*tsub + tis
-    let tb = ta + v(p_tint)[0] + 1u
+    let tb = ta + v(p_tint)[0] + v(p_tread_int)[0]
     meas tran va find v(xcell.int) at=$&ta
     meas tran vb find v(xcell.int) at=$&tb
     let drop[j] = va - vb

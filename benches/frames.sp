@@ -1,7 +1,7 @@
 Lewskim frames bench: frame-to-frame output difference at half well over 8 frames (stretch)
 * From power-up (supplies ramped from 0 over 2 us): a background frame, then 8 low-range
 * frames of four sub-frames at 75 nA of background and half-well signal (20 nA) on every
-* detector, the common fed through 1 kohm. OUT is read while HOLD holds each sample, 5 us
+* detector, the common fed through 1 kohm. OUT is read while HOLD holds each sample, tread_out
 * into the next sub-frame. frame_diff_mv is the largest |OUT(frame n) - OUT(frame n-1)|
 * over detectors and frames, the first frame after calibration included.
 .include $ROOT/benches/lib/timing.spice
@@ -30,14 +30,14 @@ Xf8 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0
 
 .tran {tstep} {tstop} 0 {tmax}
 .control
-save v(out) p_tf p_tsub_lo
+save v(out) p_tf p_tsub_lo p_tread_out
 run
 let t0 = v(p_tf)[0]
 let tsub = v(p_tsub_lo)[0]
 let y = vector(32)
 let j = 0
 while j < 32
-  let tread = t0 + (j + 1)*tsub + 5u
+  let tread = t0 + (j + 1)*tsub + v(p_tread_out)[0]
   meas tran o find v(out) at=$&tread
   let y[j] = o
   let j = j + 1

@@ -30,13 +30,13 @@ X4 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe 
 
 .tran {tstep} {tstop} 0 {tmax}
 .control
-save v(xcell.int) v(xcell.xint.pl) p_t2 p_t4 p_tskimend_lo p_trso p_tint
+save v(xcell.int) v(xcell.xint.pl) p_t2 p_t4 p_tskimend_lo p_trso p_tint p_tread_int
 run
 let tis = v(p_tskimend_lo)[0] + v(p_trso)[0]
 let a2 = v(p_t2)[0] + tis
-let b2 = a2 + v(p_tint)[0] + 1u
+let b2 = a2 + v(p_tint)[0] + v(p_tread_int)[0]
 let a4 = v(p_t4)[0] + tis
-let b4 = a4 + v(p_tint)[0] + 1u
+let b4 = a4 + v(p_tint)[0] + v(p_tread_int)[0]
 meas tran ia2 find v(xcell.int) at=$&a2
 meas tran ib2 find v(xcell.int) at=$&b2
 meas tran ia4 find v(xcell.int) at=$&a4

@@ -68,7 +68,7 @@ let sw = vector(6)
 let swf = vector(6)
 let mid = vector(6)
 let cap = vector(6)
-save v(xcell.int) p_vdd p_tls p_ths p_tsub_lo p_tsub_hi p_tskimend_lo p_tskimend_hi p_trso p_tint p_dilo p_dihi
+save v(xcell.int) p_vdd p_tls p_ths p_tsub_lo p_tsub_hi p_tskimend_lo p_tskimend_hi p_trso p_tint p_tread_int p_dilo p_dihi
 run
 let vv = v(p_vdd)[0]
 let tv = v(p_tint)[0]
@@ -91,7 +91,7 @@ while r < 2
   let j = 0
   while j < 3
     let ta = t0 + (j + 1)*tsub + tis
-    let tb = ta + v(p_tint)[0] + 1u
+    let tb = ta + v(p_tint)[0] + v(p_tread_int)[0]
     let tc = ta + 1u
     let td = ta + v(p_tint)[0] - 1u
     meas tran va find v(xcell.int) at=$&ta

@@ -5,7 +5,7 @@ Lewskim inl bench: integration nonlinearity and full signal, both ranges
 * the first of them right after calibration, with no warm-up frame. Between the low
 * range's frames a and c sits an idle high-range sub-frame, so detector 0's top step is the
 * first integration after a high-to-low RANGE change (range_change_mv, its distance from
-* the line through the other seven points). OUT is read while HOLD holds each sample, 5 us
+* the line through the other seven points). OUT is read while HOLD holds each sample, tread_out
 * into the next sub-frame; inl_pct is the largest distance from the least-squares line of
 * OUT against signal, in % of 0.6 V; full_signal_v is INT's fall over 12 us at the top step.
 .include $ROOT/benches/lib/timing.spice
@@ -52,7 +52,7 @@ Xhc s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0
 
 .tran {tstep} {tstop} 0 {tmax}
 .control
-save v(out) v(xcell.int) v(xcell.hold) p_steplo p_stephi p_tsub_lo p_tsub_hi p_tskimend_lo p_tskimend_hi p_trso p_tint p_tla p_tlc p_tha p_thc
+save v(out) v(xcell.int) v(xcell.hold) p_steplo p_stephi p_tsub_lo p_tsub_hi p_tskimend_lo p_tskimend_hi p_trso p_tint p_tla p_tlc p_tha p_thc p_tread_int p_tread_out
 run
 set wr_singlescale
 set wr_vecnames
@@ -93,9 +93,9 @@ while r < 2
     else
       let ts = t0c + (j - 4)*tsub
     end
-    let tread = ts + tsub + 5u
+    let tread = ts + tsub + v(p_tread_out)[0]
     let tia = ts + tis
-    let tib = tia + v(p_tint)[0] + 1u
+    let tib = tia + v(p_tint)[0] + v(p_tread_int)[0]
     meas tran o find v(out) at=$&tread
     meas tran ia find v(xcell.int) at=$&tia
     meas tran ib find v(xcell.int) at=$&tib

@@ -38,24 +38,25 @@ Xd s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0=
 
 .tran {tstep} {tstop} 0 {tmax}
 .control
-save v(out) p_tfb p_tfc p_tfd p_tsub_lo
+save v(out) p_tfb p_tfc p_tfd p_tsub_lo p_tread_out
 run
 let tsub = v(p_tsub_lo)[0]
-* OUT while HOLD holds each sample, 5 us into the next sub-frame
+let tro = v(p_tread_out)[0]
+* OUT while HOLD holds each sample, early in the next sub-frame
 let ref = vector(4)
 let k = 0
 while k < 4
-  let t = v(p_tfb)[0] + (k + 1)*tsub + 5u
+  let t = v(p_tfb)[0] + (k + 1)*tsub + tro
   meas tran o find v(out) at=$&t
   let ref[k] = o
   let k = k + 1
 end
 let tc = v(p_tfc)[0]
 let td = v(p_tfd)[0]
-let t1 = tc + 2*tsub + 5u
-let t3 = tc + 4*tsub + 5u
-let t0 = td + tsub + 5u
-let t2 = td + 3*tsub + 5u
+let t1 = tc + 2*tsub + tro
+let t3 = tc + 4*tsub + tro
+let t0 = td + tsub + tro
+let t2 = td + 3*tsub + tro
 meas tran o1 find v(out) at=$&t1
 meas tran o3 find v(out) at=$&t3
 meas tran o0 find v(out) at=$&t0
@@ -68,7 +69,7 @@ echo "recovery_mv = $&r1"
 echo "recovery_mv = $&r0"
 echo "recovery_mv = $&r3"
 echo "recovery_mv = $&r2"
-let tm = tc + tsub + 5u
+let tm = tc + tsub + tro
 meas tran om find v(out) at=$&tm
 let mm = 1e3*(om - ref[0])
 echo "missing_cal_mv = $&mm"

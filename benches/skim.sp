@@ -23,6 +23,7 @@ Lewskim skim bench: skimming error at the reset level, both ranges
 .param t_hb = {t_ls + 5*tsub_lo}
 .param t_hs = {t_hb + 4*tsub_hi}
 .param tstop = {t_hs + 5*tsub_hi + 1u}
+Vp_tlb p_tlb 0 {t_lb}
 Vp_tls p_tls 0 {t_ls}
 Vp_thb p_thb 0 {t_hb}
 Vp_ths p_ths 0 {t_hs}
@@ -60,7 +61,7 @@ save i(vddsk) i(vdet0) i(vdet1) i(vdet2) i(vdet3) v(d2) v(detcom)
 + @m.xrep_mem1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xrep_mem1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xrep_cas1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xrep_cas1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xrep_co.msky130_fd_pr__nfet_01v8[vds] @m.xrep_co.msky130_fd_pr__nfet_01v8[vdsat]
-+ p_tsub_lo p_tsub_hi p_tskimend_lo p_tskimend_hi p_tmem_lo p_tmem_hi p_tcalm p_tls p_thb p_ths
++ p_tsub_lo p_tsub_hi p_tskimend_lo p_tskimend_hi p_tmem_lo p_tmem_hi p_tcalm p_tlb p_tls p_thb p_ths
 run
 set wr_singlescale
 set wr_vecnames
@@ -70,7 +71,7 @@ let tsh = v(p_tsub_hi)[0]
 let tw = v(p_tcalm)[0]
 
 * end of skim of each sub-frame: background frame (b) and skim frame (s), low and high
-let lb = 1u + v(p_tskimend_lo)[0]
+let lb = v(p_tlb)[0] + v(p_tskimend_lo)[0]
 let ls = v(p_tls)[0] + v(p_tskimend_lo)[0]
 let hb = v(p_thb)[0] + v(p_tskimend_hi)[0]
 let hs = v(p_ths)[0] + v(p_tskimend_hi)[0]

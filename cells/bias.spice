@@ -54,60 +54,12 @@ XMB4G X4G   IBIAS VSS  VSS sky130_fd_pr__nfet_01v8 W=0.42 L=17.6 ad=0.122 as=0.1
 XMPR1 VPRE  VPRE  NPR  VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPR2 NPR   VPRE  VDD  VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VCM has no devices yet: its generator comes with the sbdi block's drain cascodes
-
 * VCM, the gate bias of the four drain cascodes
-* three 30 nA copies of the reference stack: MA at 0.03 of its W/L, MB as 14 legs of L 11
-* copy into the mirror's diode
-XGMAP GPG IBIAS GXP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMBP1 GXP IBIAS GBP1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMBP2 GBP1 IBIAS GBP2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMBP3 GBP2 IBIAS GBP3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMBP4 GBP3 IBIAS GBP4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMBP5 GBP4 IBIAS GBP5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMBP6 GBP5 IBIAS GBP6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMBP7 GBP6 IBIAS GBP7 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMBP8 GBP7 IBIAS GBP8 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMBP9 GBP8 IBIAS GBP9 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMBP10 GBP9 IBIAS GBP10 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMBP11 GBP10 IBIAS GBP11 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMBP12 GBP11 IBIAS GBP12 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMBP13 GBP12 IBIAS GBP13 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMBP14 GBP13 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* copy that biases the first level shift
-XGMA1 GN1 IBIAS GX1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB11 GX1 IBIAS GB11 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB12 GB11 IBIAS GB12 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB13 GB12 IBIAS GB13 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB14 GB13 IBIAS GB14 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB15 GB14 IBIAS GB15 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB16 GB15 IBIAS GB16 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB17 GB16 IBIAS GB17 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB18 GB17 IBIAS GB18 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB19 GB18 IBIAS GB19 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB110 GB19 IBIAS GB110 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB111 GB110 IBIAS GB111 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB112 GB111 IBIAS GB112 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB113 GB112 IBIAS GB113 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB114 GB113 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* copy that biases the second level shift
-XGMA2 GN2 IBIAS GX2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB21 GX2 IBIAS GB21 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB22 GB21 IBIAS GB22 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB23 GB22 IBIAS GB23 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB24 GB23 IBIAS GB24 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB25 GB24 IBIAS GB25 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB26 GB25 IBIAS GB26 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB27 GB26 IBIAS GB27 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB28 GB27 IBIAS GB28 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB29 GB28 IBIAS GB29 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB210 GB29 IBIAS GB210 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB211 GB210 IBIAS GB211 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB212 GB211 IBIAS GB212 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB213 GB212 IBIAS GB213 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XGMB214 GB213 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* three 30 nA copies of the reference stack, one into the mirror's diode and one under each
+* level shift
+XGCP GPG IBIAS VSS bias_vcm_copy
+XGC1 GN1 IBIAS VSS bias_vcm_copy
+XGC2 GN2 IBIAS VSS bias_vcm_copy
 
 * 2:1:1 mirror of equal units, 15 nA into each diode
 XGMP1A GPG GPG VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -126,3 +78,22 @@ XGMD1 GM1 GM1 GN1 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.
 XGMF2 VDD GM1 GN2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGMD2 VCM VCM GN2 VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias
+
+* one VCM copy: MA at 0.03 of its W/L, MB as 14 legs of L 11
+.subckt bias_vcm_copy D IBIAS VSS
+XMA D IBIAS X0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=7 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB1 X0 IBIAS X1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB2 X1 IBIAS X2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB3 X2 IBIAS X3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB4 X3 IBIAS X4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB5 X4 IBIAS X5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB6 X5 IBIAS X6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB7 X6 IBIAS X7 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB8 X7 IBIAS X8 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB9 X8 IBIAS X9 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB10 X9 IBIAS X10 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB11 X10 IBIAS X11 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB12 X11 IBIAS X12 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB13 X12 IBIAS X13 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMB14 X13 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=11 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends bias_vcm_copy

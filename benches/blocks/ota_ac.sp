@@ -1,27 +1,7 @@
 * ota_ac -- bias + ota: open-loop gain at OUT 0.45 / 0.70 / 0.95 V, GBW, phase at GBW, currents
-* OUT is held at each target by a DC servo on INN (gain 1000, pole near 1e-10 Hz), open above
-* about 0.01 Hz; AC drive on INP, so the phase starts at 0 deg. Load on OUT: the selected MI gate
-* (nfet_01v8_lvt W1 L1, drain 1.0 V, source on a 0.35 V node) through a select transmission gate,
-* plus 50 fF of wire, as in the architecture.
-* Bias supply kept separate (VDDB) so the bias block's current is read on its own.
-Vdd  vdd  0 {vdd}
-Vddb vddb 0 {vdd}
-Iref 0 ibias 1u
-XB ibias vbp vcp vcn vcs vcm vpre vddb 0 bias
-Vp inp 0 dc 0.35 ac 1
-Vtgt tgt 0 0.7
-Eerr e 0 out tgt 1000
-Rlp e f 1G noisy=0
-Clp f 0 1
-Vinn inn f 0
-XO inp inn out vbp vcp vcn vdd 0 ota
-* load: select TG (on), 50 fF wire, MI gate
-XTGN out vdd g 0   sky130_fd_pr__nfet_01v8 W=1 L=0.15
-XTGP out 0   g vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
-Cw g 0 50f
-Vdr dmi 0 1.0
-Vsr smi 0 0.35
-XMI dmi g smi 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=1
+* The phase starts at 0 deg, since the drive is on INP. The row bench is ota_gain.sp, on the same
+* fixture; this one also reads device operating points, so it runs on the schematic only.
+.include $ROOT/benches/lib/ota_fixture.spice
 .control
 set num_threads=1
 * currents from a short transient at OUT = 0.7 V (idle currents never from op);

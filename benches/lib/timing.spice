@@ -9,6 +9,8 @@
 .param tsrst = 0.1u       ; RST closes this long after SH falls, so the sample never sees INT reset
 .param tskoff = 0.1u      ; SKIM opens this long after the drain is steered back, so the loop settles before SEL falls
 .param tcalm = 2u         ; background frame: Ibg is taken over the last 2 us of the skim window
+.param tread_int = 1u     ; INT is read this long after the drain is steered back, while SH still tracks
+.param tread_out = 5u     ; OUT is read this long into the next sub-frame, while HOLD holds the sample
 
 * phase lengths, low range (0.88 pF) and high range (8.8 pF)
 * The skim phase is the one X_k needs after SKIM closes: 40 and 10 us keep D_k within 0.3 uV
@@ -39,6 +41,8 @@ Vp_tint p_tint 0 {tint}
 Vp_trso p_trso 0 {trso}
 Vp_tsamp p_tsamp 0 {tsamp}
 Vp_tcalm p_tcalm 0 {tcalm}
+Vp_tread_int p_tread_int 0 {tread_int}
+Vp_tread_out p_tread_out 0 {tread_out}
 
 * transient print step and largest internal step of the whole-cell benches
 * 200 ns gave the inl bench's figures at tt of a 20 ns run to the digits printed, ten times faster.

@@ -129,12 +129,14 @@ packs those tracks from the left. No GDS is committed.
 
 | cell | size | matching |
 |---|---|---|
-| skimmer | 289 x 95 um | 10:1 mirror as eleven 72/10 units in one row, the output unit in the centre and a dummy at each end, with a p-tap column between units; the drain cascodes in a row above in the same order; the memory's 1x and nine 9x units in one column with the 1x in the middle and dummies at the ends (the 9x centroid lies 1.2 um from the 1x); C1, C2 and C0 side by side above the switches, MEMG on its own tracks with VDDSK between it and every control line |
+| skimmer | 289 x 95 um | 10:1 mirror as eleven 72/10 units in one row, the output unit in the centre and a dummy at each end, with a p-tap column between units; the drain cascodes in a row above in the same order; the memory's 1x and nine 9x units in one column with the 1x in the middle and dummies at the ends (the 9x centroid lies 1.2 um from the 1x, by the placement in `layout/core.py`); C1, C2 and C0 side by side above the switches, MEMG on its own tracks with VDDSK between it and every control line |
 | ota | 94 x 142 um | input pair in two rows of 2-finger units, ABBA and BAAB, dummies at the row ends; mirror ABBA; degeneration 2 x 2 cross-coupled; cascodes mirror-imaged about the centre line; six 25.3 um MIM units as a 2 x 3 array |
 
 Both cells pass the kit's KLayout deck and Magic's full rules with no violation, match their
 schematics in LVS (skimmer 72 devices and 13 ports, OTA 19 devices and 8 ports) and are
-extracted with capacitance only (935 fF and 1239 fF of wiring). `signoff/skimmer.toml` and
+extracted with capacitance only (935 fF and 1239 fF of wiring), in `signoff run
+signoff/skimmer.toml` and `signoff run signoff/ota.toml` of the CI run named below
+(2026-12-22). `signoff/skimmer.toml` and
 `signoff/ota.toml` hold these checks and one row each: the skimmer's memorized-current error
 at 50 nA and 1 uA (within 1 %) and the OTA's gain over OUT 0.45 to 0.95 V (at least 80 dB).
 Both benches bias their cell from the bias block, which is not drawn, so signoff cannot judge
@@ -144,7 +146,7 @@ layout fault (the mirror's output unit drawn onto the input units' drain strap) 
 ![layout](doc/layout.png)
 
 `doc/layout.png` is generated: `make layout-plot` draws it from the GDS with
-`tools/plot_layout.py`.
+`tools/plot_layout.py` (2026-12-22).
 
 ## Tools this project needs
 

@@ -213,6 +213,13 @@ for the OTA), and `signoff sim CONFIG BENCH --corner C` with the cells extracted
    renumbers. Three kit devices of the same sizes outside the cell now copy those devices'
    terminal voltages through E sources and are probed instead. They agreed with the device
    probes within 0.05 mV at tt, ss_cold and ff_hot on the schematic.
+44. **Circuit faults planted in the schematic alone stopped simulating.** Once the skimmer
+   ran from its layout, `range_gate_swapped` and `dummy_wrong_phase` patched only
+   `cells/skimmer.spice`, so the patched schematic no longer matched the drawn cell and every
+   faulted run ended in "timestep too small" (the first `.ci/run` with the drawn cells,
+   2026-12-22). A designer's slip in a drawn block is in both views, so each patch now makes
+   the same change in `layout/core.py`, and the fault rebuilds the GDS. The patched layouts
+   pass DRC and LVS; `range_gate_swapped` then fails skim_error (11.2 % at ff_hot).
 
 ## Crossings
 
