@@ -194,9 +194,10 @@ older than 45 or `$PDK_ROOT` holds no sky130A, makes `build/venv` and puts it fi
 - `benches/` the sign-off decks (`skim`, `dark`, `inl`, `inj`, `loop`, `noise`, `power`,
   `park`, `recovery`, `frames`, `history`, `switches`) and `crossings.toml`;
   `benches/lib/` the timing, the phase generator, the detector model, the detector common
-  with the bench levels, and the cell's bench environment (control buffers, column load,
-  calibration source); `benches/blocks/` block-level design benches, run with
-  `tools/blocksim`.
+  with the bench levels, the cell's bench environment (control buffers, column load,
+  calibration source), and the fixtures of the OTA's and the skimmer's block benches;
+  `benches/blocks/` the drawn cells' row benches (`skimmer_error`, `ota_gain`, run by their
+  configurations) and block-level design benches, run with `tools/blocksim`.
 - `tools/gmid.py` gm/ID and delay tables from ngspice sweeps (`make tables`, into
   `build/gmid/`); `tools/skim_error.py` the skimming error from the skim bench's waveforms;
   `tools/noise_terms.py` the noise estimate from the noise bench's spectra; `tools/blocksim`
