@@ -21,7 +21,8 @@ Xcell VDD VDDSK VDUMP 0 DSENSE VRST IBIAS ICAL D0 D1 D2 D3 OUT
 * column load: a 1 uA nfet sink and 2 pF of bus
 Icolref 0 colg {icol}
 XMcolr colg colg 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcol OUT colg 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcol OUT colg colsrc 0 sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vcolsrc colsrc 0 0
 Ccol OUT 0 {ccol}
 
 * control pins, each from a standard-cell buffer on its own logic supply

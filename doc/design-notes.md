@@ -220,6 +220,10 @@ for the OTA), and `signoff sim CONFIG BENCH --corner C` with the cells extracted
    2026-12-22). A designer's slip in a drawn block is in both views, so each patch now makes
    the same change in `layout/core.py`, and the fault rebuilds the GDS. The patched layouts
    pass DRC and LVS; `range_gate_swapped` then fails skim_error (11.2 % at ff_hot).
+45. **The power bench took the column load's current as its nominal 1 uA.** The transistor sink
+   carries 1.016 uA at tt (its drain sits above its reference diode's), so 0.03 uW of column
+   current was counted as the cell's: 11.31 uW read 11.29 once the sink's current, measured
+   through a 0 V source in the same run, was subtracted (power bench, tt).
 
 ## Crossings
 
