@@ -56,7 +56,7 @@ because some blocks of the cell are not drawn.
 | injection_efficiency (inj.inj_eff_pct) | at least 99 % | 99.98 | 99.91 | 99.98 | 99.98 | 99.93 |
 | phase_margin (loop.pm_deg) | at least 60 deg | 71.0 | 71.4 | 68.7 | 70.7 | 71.4 |
 | output_noise (noise.out_noise_mv, 85 C) | at most 2.0 mV | 1.24 | 1.12 | 1.38 | 1.26 | 1.22 |
-| power (power.power_uw) | at most 15 uW | 11.31 | | | | |
+| power (power.power_uw) | at most 15 uW | 11.29 | | | | |
 | typical_run (inl.full_signal_v) | 0.52 to 0.57 V, tt | 0.544 | | | | |
 | main_function (inl.full_signal_v) | 0.45 to 0.65 V | 0.544 | 0.488 | 0.614 | 0.545 | 0.543 |
 | model_agreement (model.model_error_mv) | at most 6 mV | not built (pending) | | | | |
@@ -81,7 +81,9 @@ schematic (both on `signoff/pending`, because the bias block is not drawn):
 ### Schematic
 
 Before the skimmer and the OTA were drawn, every block ran as schematic, from `signoff sim
-signoff/lewskim.toml BENCH --corner C --samples 0` on 2026-12-22 at the same corners:
+signoff/lewskim.toml BENCH --corner C --samples 0` on 2026-12-22 at the same corners. The
+power bench of that run subtracted the column sink's nominal 1 uA rather than its measured
+current (`doc/design-notes.md`, item 45).
 
 | row (bench.figure) | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|
@@ -105,8 +107,8 @@ signoff/lewskim.toml BENCH --corner C --samples 0` on 2026-12-22 at the same cor
 | int_switches (switches.ron_kohm), project row | at most 50 kohm | 10.3 | 31.5 | 8.5 | 14.9 | 7.7 |
 
 Where a row prints more than one value (both ranges, several backgrounds), the table gives
-the worst, or the span. The power bench also prints power_idle_uw, 11.45 uW over a
-background frame with the preset's sink current from VDDSK counted. Crossings of the
+the worst, or the span. The power bench also prints power_idle_uw, 11.41 uW (extracted
+skimmer and OTA) over a background frame with the preset's sink current from VDDSK counted. Crossings of the
 specification's ranges outside these corners, run on the schematic, are in `doc/design-notes.md`
 (Crossings).
 
