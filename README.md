@@ -178,7 +178,7 @@ sim` give the transfer plot. The Makefile puts `build/venv/bin` first on PATH fo
 target. While designing, run one bench at one corner: `signoff sim signoff/lewskim.toml
 BENCH --corner tt --samples 0`.
 
-`bash .ci/run` on a clean clone with an empty HOME took 21 min 7 s on this 8-core machine
+`bash .ci/run` on a clean clone with an empty HOME took 23 min 37 s on this 8-core machine
 (2026-12-22): 69 pytest tests, the GDS, and `signoff run` on `lewskim.toml` (five corners
 side by side, the skim bench for 50 mismatch seeds at ss_cold, eight planted faults),
 `skimmer.toml` (DRC, LVS, extraction, its row at three corners, the layout fault) and
