@@ -1,39 +1,56 @@
-Lewskim frames bench: frame-to-frame output difference at half well over 8 frames (stretch)
-* From power-up (supplies ramped from 0 over 2 us): a background frame, then 8 low-range
-* frames of four sub-frames at 75 nA of background and half-well signal (20 nA) on every
-* detector, the common fed through 1 kohm. OUT is read while HOLD holds each sample, tread_out
-* into the next sub-frame. frame_diff_mv is the largest |OUT(frame n) - OUT(frame n-1)|
-* over detectors and frames, the first frame after calibration included.
+Lewskim frames bench: frame-to-frame output difference at half well over 8 frames, under the synthesised sequencer (stretch)
+* From power-up (supplies ramped from 0 over 2 us): the sequencer's background frame, then
+* 8 low-range frames of four sub-frames at 75 nA of background and half-well signal (20 nA)
+* on every detector, the common fed through 1 kohm. OUT is read while HOLD holds each sample,
+* tread_out into the next sub-frame. frame_diff_mv is the largest |OUT(frame n) - OUT(frame
+* n-1)| over detectors and frames, the first frame after calibration included.
 .include $ROOT/benches/lib/timing.spice
-.include $ROOT/benches/lib/phases.spice
+.include $ROOT/benches/lib/sequencer_cosim.spice
 .include $ROOT/benches/lib/cell_env.spice
 
 .param bg = 75n sig = 20n
 .param tpup = 2u
-.param t_b = 5u
-.param t_f = {t_b + 4*tsub_lo}
-.param tstop = {t_f + 32*tsub_lo + 6u}
+
+* sequencer inputs: reset released and EN raised once the supplies are up
+.param nsub = 1252
+.param nen = 46
+Vrst_n seq_rst_n 0 PWL(0 0 3u 0 {3u + tr} {vdd})
+Ven seq_en 0 PWL(0 0 {nen*tclk} 0 {nen*tclk + tr} {vdd})
+Vrange seq_range 0 0
+
+* EN rises half a period ahead of rising edge nen. Two synchroniser flops, the start of the
+* count and the output register then raise SEL0 on edge nen + 3, and a low-range sub-frame
+* is nsub clock counts (TEND_LO of rtl/sequencer.sv).
+.param tsub = {nsub*tclk}
+.param t_b = {(nen + 3.5)*tclk}
+.param t_f = {t_b + 4*tsub}
+.param tstop = {t_f + 32*tsub + 6u}
 Vp_tf p_tf 0 {t_f}
-Vph0 ph0 0 PWL(0 {bg*1e6} {t_f} {bg*1e6} {t_f+tr} {(bg+sig)*1e6})
-Vph1 ph1 0 PWL(0 {bg*1e6} {t_f} {bg*1e6} {t_f+tr} {(bg+sig)*1e6})
-Vph2 ph2 0 PWL(0 {bg*1e6} {t_f} {bg*1e6} {t_f+tr} {(bg+sig)*1e6})
-Vph3 ph3 0 PWL(0 {bg*1e6} {t_f} {bg*1e6} {t_f+tr} {(bg+sig)*1e6})
-Xb s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_b} hi=0 sk=0 integ=0 calm=1
-Xf1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_f+0*tsub_lo} hi=0
-Xf2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_f+4*tsub_lo} hi=0
-Xf3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_f+8*tsub_lo} hi=0
-Xf4 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_f+12*tsub_lo} hi=0
-Xf5 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_f+16*tsub_lo} hi=0
-Xf6 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_f+20*tsub_lo} hi=0
-Xf7 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_f+24*tsub_lo} hi=0
-Xf8 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_f+28*tsub_lo} hi=0
+Vp_tsub p_tsub 0 {tsub}
+Vp_vdd p_vdd 0 {vdd}
+
+* signal on in the select gap before the first skimming frame
+.param t_sig = {t_f - tclk/2}
+Vph0 ph0 0 PWL(0 {bg*1e6} {t_sig} {bg*1e6} {t_sig+tr} {(bg+sig)*1e6})
+Vph1 ph1 0 PWL(0 {bg*1e6} {t_sig} {bg*1e6} {t_sig+tr} {(bg+sig)*1e6})
+Vph2 ph2 0 PWL(0 {bg*1e6} {t_sig} {bg*1e6} {t_sig+tr} {(bg+sig)*1e6})
+Vph3 ph3 0 PWL(0 {bg*1e6} {t_sig} {bg*1e6} {t_sig+tr} {(bg+sig)*1e6})
 
 .tran {tstep} {tstop} 0 {tmax}
 .control
-save v(out) p_tf p_tsub_lo p_tread_out
+save v(out) v(lsel0) p_tf p_tsub p_tread_out p_vdd
 run
 let t0 = v(p_tf)[0]
-let tsub = v(p_tsub_lo)[0]
+let tsub = v(p_tsub)[0]
+
+* the reads are timed from the counts, so the first skimming select must rise within
+* a quarter period of its clock edge, or no figure is printed
+let vhalf = v(p_vdd)[0]/2
+meas tran t_start when v(lsel0)=$&vhalf rise=2
+let lag = t_start - t0
+let lag_ns = 1e9*lag
+echo "select_lag_ns = $&lag_ns"
+
 let y = vector(32)
 let j = 0
 while j < 32
@@ -69,7 +86,11 @@ while k < 4
 end
 let fd = 1e3*worst
 let sp = 1e3*spread
-echo "frame_diff_mv = $&fd"
-echo "out_spread_mv = $&sp"
+if lag gt 0 and lag lt 25e-9
+  echo "frame_diff_mv = $&fd"
+  echo "out_spread_mv = $&sp"
+else
+  echo "the sequencer is off its clock counts"
+end
 .endc
 .end

@@ -1,0 +1,3 @@
+# inputs face the system, control lines face the cell array
+set_io_pin_constraint -direction input -region left:*
+set_io_pin_constraint -direction output -region right:*

@@ -163,6 +163,11 @@ layout fault (the mirror's output unit drawn onto the input units' drain strap) 
   cells.
 - python3 with its venv module. The Python packages (numpy, matplotlib, pytest, gdstk) are
   pinned in `requirements.txt` and installed into `build/venv` by `make venv`.
+- Icarus Verilog 13 with its simulation library (libvvp), which ngspice's d_cosim loads
+  through its `ivlng` shim, for the model, the sequencer's benches and the frames bench.
+- Yosys with `read_slang` built in, for the sequencer's synthesis into the kit's cells.
+- OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`, the stock sky130hd platform) with jq,
+  for the sequencer's flow.
 
 ## Commands
 
@@ -172,6 +177,12 @@ layout fault (the mirror's output unit drawn onto the input units' drain strap) 
     make layout-plot  # doc/layout.png from that GDS
     make test       # gm/ID tables, pytest, the GDS, and signoff run on every configuration in signoff/
     make crossings  # the shortest whole-cell benches at the crossings, outside CI
+    make cosim      # the sequencer synthesised into sky130_fd_sc_hd, as the Icarus image of the frames bench
+    make model-params  # the model's parameters at tt into model/params_tt.txt
+    make linearity  # full linearity sweep of both ranges on the model, and doc/model_transfer.png
+    make frames16   # 16 frames with moving backgrounds on the model
+    make timing     # doc/timing.png from the sequencer's bench
+    make seqflow-plot  # the sequencer through the flow, and doc/sequencer_layout.png
 
 On a fresh clone, with ngspice 45 on PATH and `PDK_ROOT` set, `make venv` and then `make
 sim` give the transfer plot. The Makefile puts `build/venv/bin` first on PATH for every
@@ -207,10 +218,20 @@ older than 45 or `$PDK_ROOT` holds no sky130A, makes `build/venv` and puts it fi
   includes for it (R and C corners included); `tools/plot_transfer.py` the transfer plot.
 - `layout/core.py` the skimmer's and the OTA's layout; `tools/plot_layout.py` the layout
   plot.
+- `model/lewskim_cell.sv` the real-number model, `model/params_tt.txt` its tt parameters
+  (written by `make model-params`); `benches/model.py` and `benches/model/` the model bench
+  (block fits, the model in Icarus, the whole cell at one point); `tools/model_runs.py` the
+  linearity and 16-frame records on the model.
+- `rtl/sequencer.sv` the phase sequencer, `rtl/synth.tcl` its synthesis for the frames
+  bench; `tb/` its self-checking bench and reset test (`tb/run.sh`) and the model's
+  testbenches; `flow/` its OpenROAD flow (`flow/run.sh`, configuration, constraints, timing
+  script, layout plot); `tools/plot_timing.py` the timing diagram.
+- `tools/plot_datasheet.py` the datasheet's skim, dark, noise and mismatch plots from a
+  signoff run's folder.
 - `tests/` pytest for the tools; `tests/faults/` planted bugs (patches) that the
   configuration's `[[fault]]` entries apply to a copy.
 - `signoff/` the whole cell's configuration (`lewskim.toml`), the drawn cells' own
   (`skimmer.toml`, `ota.toml`), the locked limits (an equal copy of the specification's
   locked file), `pending`.
-- `doc/` design notes (`design-notes.md`), the review table (`design_review.rst`), the
-  transfer and layout plots.
+- `doc/` the datasheet (`datasheet.md`), design notes (`design-notes.md`), the review table
+  (`design_review.rst`), and the plots.

@@ -225,6 +225,55 @@ for the OTA), and `signoff sim CONFIG BENCH --corner C` with the cells extracted
    current was counted as the cell's: 11.31 uW read 11.29 once the sink's current, measured
    through a 0 V source in the same run, was subtracted (power bench, tt).
 
+## Model and sequencer
+
+Runs in this section are `signoff sim signoff/lewskim.toml BENCH --corner tt` of 2026-12-22,
+with the skimmer and the OTA extracted, unless another command is named.
+
+46. **The model's decks found no blocks.** `benches/model.py` runs its own decks, and their
+   nested includes (`timing.spice`, `phases.spice`) name `$ROOT`, which ngspice reads as an
+   environment variable. The script now sets `ROOT` for each ngspice run as well as
+   replacing it in the top deck.
+47. **The model's noise counted the OTA twice.** `tools/noise_terms.py` prints each block's
+   share of the input path as well as the input path itself, and the model's first estimate
+   summed every printed term, 1.6 mV instead of 1.25 mV at tt. The model now carries the five
+   root-sum-square terms only (input path, memorized, reset and hold kT/C, follower).
+48. **Two Icarus traps.** An instance named `cell` does not compile, since `cell` is a
+   SystemVerilog keyword (configurations), and `case` on a string read from the parameter
+   file was refused, so the parameter's name is read into a packed vector. In ngspice's control language
+   `echo $&v(x)[0]` prints the whole vector; each figure is put into a `let` first.
+49. **The sequencer's clock made the frames bench ten times slower.** Driven from an analog
+   PULSE source into d_cosim, each of the 90,000 clock edges of the 4.3 ms run sets a
+   breakpoint on the whole cell. The sequencer alone took 1,179,000 time points that way
+   against 26,000 with the clock as an XSPICE NAND ring, and the frames bench did not finish
+   in 30 minutes against about 4 minutes with the ring. The clock is now the NAND ring, which
+   reaches no analog node.
+50. **The frames bench under the sequencer stops on "time reversal" errors (open).** When
+   an Icarus output falls inside an accepted time step, d_cosim shortens the step to the
+   output's time, and ngspice then retakes the step from a point before the time that Icarus
+   has already reached. Icarus cannot step back, and its shim in ngspice 45 prints an error
+   and waits. signoff refuses the run, so frame_to_frame is not measured at any corner. The
+   errors come in bursts at sub-frame boundaries, where many lines switch at once. Recorded
+   attempts at tt, each a whole frames run:
+
+   | attempt | errors | frame_diff_mv | time |
+   |---|---|---|---|
+   | clock inside the Icarus image | 80 | 0.051 | 3.6 min |
+   | NAND ring, cells with 1 ns unit delays | 195 | 0.057 | 4.4 min |
+   | NAND ring, zero-delay cells (kept) | 121 | 0.054 | 4.1 min |
+   | the same, with d_cosim's `irreversible=1` | 121 | 0.054 | 4.1 min |
+   | the same cells with 1 ns delays, 50 ns as the longest time step | 132 | 0.082 | 8.4 min |
+   | d_cosim's output delay set to the longest time step (200 ns) | none | 473 | 3.3 min |
+   | the netlist compiled by Verilator (kit cells, then Yosys's own cells) | none | | 3.3 and 3.7 min |
+
+   With a long output delay d_cosim feeds later inputs to Icarus at the time it paused for
+   an output, so edges landed up to 100 ns late and the sequence broke. Verilator's shim
+   prints no error, but ngspice reports the same retaken steps ("XSPICE time is behind
+   vtime"), the first select came 89 ns early and OUT read 0.656 to 0.663 V against 0.6055 V,
+   so it was dropped. With the PWL phases the row reads 0.0001 to 0.0006 mV over the five
+   corners. The bench stays under the synthesised sequencer, and the row stays on
+   `signoff/pending` with these figures.
+
 ## Crossings
 
 The shortest whole-cell benches (skim, dark, inl, inj, loop, noise, park, recovery,
