@@ -18,6 +18,11 @@ layout. Every row that these findings bear on is met there too (README, Results)
 planted faults ``range_gate_swapped`` and ``dummy_wrong_phase`` now change the layout as
 well as the schematic, since the skimmer is simulated from its layout.
 
+The plan's findings name no fault in the model or the sequencer. Their own checks are the
+model bench (model_agreement at every corner), the sequencer's self-checking bench and
+reset test, and the flow's violations and slack; the planted faults ``mirror_short_output``
+and ``cal_opens_before_skim`` fail model_skim_error and sequencer_bench.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 28 8 30 28
@@ -117,7 +122,9 @@ well as the schematic, since the skimmer is simulated from its layout.
      - PRESET holds MEMG at VPRE with the memory sunk by the mirror's output unit; the
        mirror's gate is connected to its drain only while CAL is high.
      - skim: first_minus_steady_pct within 0.0006 % at every corner; frames:
-       frame_diff_mv 0.0002 mV at tt from power-up.
+       frame_diff_mv 0.0002 mV at tt from power-up with the PWL phases. Under the
+       synthesised sequencer the frames run stops on the Icarus shim's errors (design notes,
+       item 50); skim and dark still show it.
    * - R15
      - Benches flattered the switches and the loop: ideal control edges, a margin modulo
        360 deg, an ideal DSENSE follower and an ideal column sink.

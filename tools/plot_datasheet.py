@@ -88,9 +88,10 @@ def skim_and_dark(spec, out):
     for row in axes:
         for axis in row:
             axis.grid(alpha=0.3)
-    axes[0][1].legend(fontsize=8)
-    figure.suptitle("skim error (first and steady memorize) and dark residual, five corners", fontsize=10)
-    figure.tight_layout()
+    handles, labels = axes[0][0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="lower center", ncol=len(CORNERS), fontsize=8)
+    figure.suptitle("skim error and dark residual against background, five corners", fontsize=10)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(out / "skim_dark.png", dpi=90)
     plt.close(figure)
 

@@ -59,15 +59,19 @@ because some blocks of the cell are not drawn.
 | power (power.power_uw) | at most 15 uW | 11.29 | | | | |
 | typical_run (inl.full_signal_v) | 0.52 to 0.57 V, tt | 0.544 | | | | |
 | main_function (inl.full_signal_v) | 0.45 to 0.65 V | 0.544 | 0.488 | 0.614 | 0.545 | 0.543 |
-| model_agreement (model.model_error_mv) | at most 6 mV | not built (pending) | | | | |
+| model_agreement (model.model_error_mv), model against transistors | at most 6 mV | -0.13 | -0.92 | 1.23 | 0.59 | -0.15 |
 | output_noise_stretch | at most 1.0 mV (stretch) | 1.24 | 1.12 | 1.38 | 1.26 | 1.22 |
-| frame_to_frame (frames.frame_diff_mv) | at most 1 mV (stretch) | 0.0001 | 0.0001 | 0.0002 | 0.0006 | 0.0001 |
-| sequencer rows | | not built (pending) | | | | |
+| frame_to_frame (frames.frame_diff_mv), under the synthesised sequencer | at most 1 mV (stretch) | not measured (pending) | | | | |
+| sequencer_bench (sequencer.failures), logic | 0 | 0 | | | | |
+| sequencer_reset (sequencer.unknown_outputs), logic | 0 | 0 | | | | |
+| sequencer_route (seqflow.violations), flow | 0 | 0 | | | | |
+| sequencer_slack (seqflow.slack_ns), flow: setup and hold at slow, setup and hold at fast | at least 0 ns | 4.413, 0.306, 4.865, 0.136 | | | | |
 | dark_residual (dark.dark_residual_pct), project row | -0.5 to 0.5 % | 0.021 to 0.139 | 0.056 to 0.158 | 0.014 to 0.086 | 0.043 to 0.244 | 0.006 to 0.039 |
 | park_bias (park.park_bias_mv), project row | -2 to 2 mV | -0.95 | -0.87 | -1.23 | -1.10 | -0.95 |
 | recovery (recovery.recovery_mv), project row | -0.6 to 0.6 mV | -0.010 | -0.002 | -0.013 | -0.022 | -0.003 |
 | range_history (history.range_change_mv), project row | -0.6 to 0.6 mV | 0.0002 | 0.001 | 0.0001 | 0.0001 | 0.0003 |
 | int_switches (switches.ron_kohm), project row | at most 50 kohm | 10.3 | 31.5 | 8.5 | 14.9 | 7.7 |
+| model_skim_error (model.skim_error_pct), project row | -2 to 2 % | 0.029 | -0.030 | 0.136 | 0.070 | 0.077 |
 
 The drawn cells' own rows, from `signoff run signoff/skimmer.toml` and `signoff run
 signoff/ota.toml` in the same CI run, with the cell extracted and its bias block as

@@ -1,0 +1,330 @@
+# Lewskim readout unit cell
+
+Lewskim is a background-skimming readout unit cell for a cooled infrared photodiode
+focal-plane array, on SKY130 at 1.8 V. One cell serves a 2x2 group of detectors through
+shared buffered direct injection (SBDI). Before each detector integrates, a memory-function
+current skimmer memorizes a tenth of a calibration current of ten times that detector's
+background and returns it into the injection transistor's drain, so only the signal reaches
+the integration capacitor. The result is sampled and buffered onto the column. A synthesisable
+phase sequencer makes the cell's control lines from a clock, an enable and a range pin.
+
+Every figure below is marked with the view it comes from:
+
+| mark | view |
+|---|---|
+| E | transistor level, with the skimmer and the OTA extracted from their layout (capacitance only) and the other blocks as schematics with estimated wire loads |
+| M | the real-number model (`model/lewskim_cell.sv`) with parameters fitted at the same corner |
+| L | logic simulation or the OpenROAD flow |
+
+Unless another run is named, E, M and L figures are from `signoff run
+signoff/lewskim.toml` in `.ci/run` on a clean clone on 2026-12-22, the run that the README's
+results name. signoff prints the whole-cell rows as "met on the schematic", because the
+bias, SBDI, integrator, sample-and-hold and follower blocks are not drawn. The README also
+keeps every row as simulated with all blocks as schematics, before the layout.
+
+## Operation
+
+A frame is four sub-frames, one for each detector in turn (SEL0 to SEL3). In each
+sub-frame the calibration source pushes ten times the selected detector's background into
+ICAL, and the skimmer's 10:1 mirror and memory transistor settle to the background
+(memorize). PHI1 and PHI2 then open, the memory's gate is held on its three MIM capacitors,
+and SKIM returns the memorized current into the drain of the detector's injection
+transistor, under its drain cascode. RST opens, STEER sends the drain current to INT for
+12 us, and INT falls by the signal's charge only. SH samples INT onto HOLD, the source
+follower drives OUT while RSEL is high, and RST closes for the next sub-frame.
+
+Deselected detectors keep their bias on a gate hold capacitor each. RANGE selects the
+integration capacitance (0.88 pF, or 8.8 pF for the high range), and with it the range of
+backgrounds that the skimmer takes.
+
+After EN rises the sequencer runs one background frame, in which PRESET holds the skimmer
+idle at a preset level and the system measures each detector's background. Skimming frames
+follow. When EN falls, the running sub-frame ends and the cell parks with RST on, PRESET high
+and RSEL low.
+
+## Pins
+
+Cell (`cells/lewskim_cell.spice`):
+
+| pin | type | function |
+|---|---|---|
+| VDD | supply | analog and logic supply, 1.8 V |
+| VDDSK | supply | skimmer's memory supply, at VDD |
+| VSS | ground | |
+| VRST | analog in | INT's reset level, 1.3 V |
+| VDUMP | analog in | level of the deselected drain, at VRST |
+| DSENSE | analog in | sense wire to the detector common; the loop holds each detector's cathode at this potential |
+| IBIAS | current in | 1 uA bias reference, into the pin |
+| ICAL | current in | calibration current, ten times the selected detector's background, into the pin during memorize |
+| D0 to D3 | analog | detector cathodes |
+| OUT | analog out | source-follower output to the column (1 uA column sink, 2 pF) |
+| SEL0 to SEL3 | logic in | detector select, one-hot |
+| CAL | logic in | mirror connected to the memory (memorize) |
+| PHI1, PHI2 | logic in | memory switches |
+| SKIM | logic in | memorized current returned into the selected drain |
+| PRESET | logic in | skimmer idle at its preset level (background frame, parked) |
+| RST | logic in | INT held at VRST while high |
+| STEER | logic in | selected drain steered to INT (integration window) |
+| RANGE | logic in | low range (0.88 pF) when low, high range (8.8 pF) when high |
+| SH | logic in | INT sampled onto HOLD while high |
+| RSEL | logic in | row select of the follower |
+
+Every logic input takes a full-swing level (0 or VDD) from a sky130_fd_sc_hd buffer.
+
+Sequencer (`rtl/sequencer.sv`):
+
+| pin | direction | function |
+|---|---|---|
+| CLK | in | 10 MHz clock |
+| RST_N | in | asynchronous reset, active low, released on the clock |
+| EN | in | run when high; passes a two-flop synchroniser |
+| RANGE | in | range request; passes a two-flop synchroniser and is taken at a frame boundary |
+| SEL[3:0], CAL, PHI1, PHI2, SKIM, PRESET, RST, STEER, SH, RSEL | out | the cell's control lines, all registered |
+| RANGE_OUT | out | the cell's RANGE, moved on the falling clock edge |
+
+## Sub-frame timing
+
+The sequencer counts every window in 100 ns clock periods from one parameter table. The
+clock is 10 MHz because the shortest gaps that order the edges (SEL non-overlap, SKIM after
+STEER, RST after SH) are 100 ns, and one count each is enough; the 125.2 us low-range
+sub-frame then needs an 11-bit counter.
+
+| phase | lines | low range | high range |
+|---|---|---|---|
+| memorize | SEL k, CAL, PHI1, PHI2, RST | 600 (60 us) | 150 (15 us) |
+| fine | PHI1 open | 100 (10 us) | 100 (10 us) |
+| hold | PHI2 open | 5 (0.5 us) | 5 (0.5 us) |
+| skim | SKIM and SH close, CAL opens 2 counts later | 400 (40 us) | 100 (10 us) |
+| reset open | RST opens before STEER | 2 (0.2 us) | 2 (0.2 us) |
+| integrate | STEER | 120 (12 us) | 120 (12 us) |
+| sample | SKIM opens 1 count after STEER, SH falls | 20 (2 us) | 20 (2 us) |
+| reset | RST closes 1 count after SH, SEL falls 1 count before the next SEL | 5 (0.5 us) | 5 (0.5 us) |
+| sub-frame | | 1252 (125.2 us) | 502 (50.2 us) |
+
+A frame is 500.8 us in the low range and 200.8 us in the high range. The diagram is drawn
+from the sequencer's bench (`make timing`, `tb/sequencer_tb.sv` in Icarus, 2026-12-22):
+
+![sub-frame timing](timing.png)
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD, VDDSK | 1.62 | 1.8 | 1.98 | V |
+| temperature | -40 | 27 | 85 | C |
+| VRST, VDUMP | | 1.3 | | V |
+| detector common (VREF through 1 kohm in the benches) | | 0.35 | | V |
+| IBIAS | | 1 | | uA |
+| background, low range | 50 | | 100 | nA |
+| background, high range | 0.5 | | 1.0 | uA |
+| ICAL, low range | 0.5 | | 1.0 | uA |
+| ICAL, high range | 5 | | 10 | uA |
+| full-scale signal (0.55 V at OUT), low / high range | | 40 / 400 | | nA |
+| CLK | | 10 | | MHz |
+
+### Calibration-current compliance
+
+ICAL sits on the mirror's diode and cascode. The calibration source must push its current
+into the pin at the voltages below (the model bench's skimmer deck, `signoff sim
+signoff/lewskim.toml model --corner C`, 2026-12-22, E):
+
+| ICAL | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| 1 uA (low range, 100 nA background) | 0.93 V | 1.12 V | 0.75 V | 0.73 V | 1.15 V |
+| 10 uA (high range, 1 uA background) | 1.14 V | 1.29 V | 1.00 V | 0.97 V | 1.32 V |
+
+At ss_cold the source has 0.33 V of headroom to the 1.62 V supply at 10 uA.
+
+## Performance
+
+| row (bench.figure) | limit | view | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|---|
+| skim_error (skim.skim_error_pct) | -2 to 2 % | E | -0.003 to 0.035 | -0.045 to -0.026 | 0.074 to 0.191 | 0.010 to 0.083 | 0.018 to 0.086 |
+| skim_mismatch (skim.skim_worst_pct), mean +- 3 sigma, 50 seeds | -3 to 3 % | E | | -1.41 to 1.07 | | | |
+| inl (inl.inl_pct) | at most 0.1 % | E | 0.010 | 0.029 | 0.029 | 0.027 | 0.007 |
+| injection_efficiency (inj.inj_eff_pct), 50 nA | at least 99 % | E | 99.98 | 99.91 | 99.98 | 99.98 | 99.93 |
+| phase_margin (loop.pm_deg), lowest background of each range | at least 60 deg | E | 71.0 | 71.4 | 68.7 | 70.7 | 71.4 |
+| output_noise (noise.out_noise_mv), low range, 85 C, estimate | at most 2.0 mV | E | 1.24 | 1.12 | 1.38 | 1.26 | 1.22 |
+| power (power.power_uw) | at most 15 uW | E | 11.29 | | | | |
+| typical_run (inl.full_signal_v) | 0.52 to 0.57 V | E | 0.544 | | | | |
+| main_function (inl.full_signal_v) | 0.45 to 0.65 V | E | 0.544 | 0.488 | 0.614 | 0.545 | 0.543 |
+| model_agreement (model.model_error_mv) | at most 6 mV | M against E | -0.13 | -0.92 | 1.23 | 0.59 | -0.15 |
+| output_noise_stretch (noise.out_noise_mv), stretch | at most 1.0 mV | E | 1.24 (missed) | 1.12 (missed) | 1.38 (missed) | 1.26 (missed) | 1.22 (missed) |
+| frame_to_frame (frames.frame_diff_mv), stretch | at most 1 mV | E | not measured | not measured | not measured | not measured | not measured |
+| sequencer_bench (sequencer.failures) | 0 | L | 0 | | | | |
+| sequencer_reset (sequencer.unknown_outputs) | 0 | L | 0 | | | | |
+| sequencer_route (seqflow.violations) | 0 | L | 0 | | | | |
+| sequencer_slack (seqflow.slack_ns) | at least 0 ns | L | see Sequencer | | | | |
+| dark_residual (dark.dark_residual_pct), project row | -0.5 to 0.5 % | E | 0.021 to 0.139 | 0.056 to 0.158 | 0.014 to 0.086 | 0.043 to 0.244 | 0.006 to 0.039 |
+| park_bias (park.park_bias_mv), project row | -2 to 2 mV | E | -0.95 | -0.87 | -1.23 | -1.10 | -0.95 |
+| recovery (recovery.recovery_mv), project row | -0.6 to 0.6 mV | E | -0.010 | -0.002 | -0.013 | -0.022 | -0.003 |
+| range_history (history.range_change_mv), project row | -0.6 to 0.6 mV | E | 0.0002 | 0.001 | 0.0001 | 0.0001 | 0.0003 |
+| int_switches (switches.ron_kohm), project row | at most 50 kohm | E | 10.3 | 31.5 | 8.5 | 14.9 | 7.7 |
+| model_skim_error (model.skim_error_pct), project row | -2 to 2 % | M | 0.029 | -0.030 | 0.136 | 0.070 | 0.077 |
+
+The drawn cells' own rows (`signoff run signoff/skimmer.toml` and `signoff/ota.toml` in the
+same CI run, the cell extracted and its bias block as schematic):
+
+| row | limit | view | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| memorized_error (skimmer_error.mem_error_worst_pct), 50 nA and 1 uA | -1 to 1 % | E | 0.044 | -0.039 | 0.197 |
+| gain (ota_gain.gain_db_min), OUT 0.45 to 0.95 V | at least 80 dB | E | 91.05 | 93.80 | 83.13 |
+
+The frames bench runs the synthesised sequencer in Icarus inside ngspice, and ngspice's
+Icarus shim reports about 120 "time reversal" errors in each run, so signoff refuses its
+figure at every corner. The same bench with the PWL phases read 0.0001 to 0.0006 mV over
+the five corners on the same design (design notes, items 49 and 50).
+
+Where a row prints several values (both ranges, several backgrounds), the table gives the
+worst or the span. The noise rows are estimates from .noise at 85 C at every corner. The
+mismatch row is the skim bench at ss_cold with 50 fixed seeds.
+
+### Integration gain and the MIM spread
+
+The integration gain is set by the cap_mim_m3_1 integration capacitor, whose value follows
+the kit's capacitance corner. The model bench measures Cint with a known current in the
+same run (M fit, 2026-12-22):
+
+| | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| Cint, low range | 0.874 pF | 0.971 pF | 0.782 pF | 0.873 pF | 0.874 pF |
+| Cint, high range | 8.80 pF | 9.84 pF | 7.80 pF | 8.79 pF | 8.80 pF |
+
+The gain therefore spreads by about +12 % and -10 % about its typical value, and the full
+signal reads 0.49 V at ss_cold and 0.61 V at ff_hot against 0.544 V at tt (main_function
+row). The cell has no gain trim; a per-column or per-frame gain calibration in the system
+removes this spread.
+
+## Real-number model
+
+`model/lewskim_cell.sv` models one cell sub-frame by sub-frame. At PHI1's fall the memory
+takes a tenth of ICAL times (1 + mirror term), at PHI2's fall times (1 + switch term), and from
+SKIM's closing it droops at a fitted rate. Each term is interpolated on a log scale between its
+fits at the two ends of the range. At STEER's fall
+
+    INT = VRST + pedestal - eta (Idet - Iskim(t_mid)) T / Cint
+
+with Iskim taken at the middle of the window, HOLD follows INT through the sample-and-hold's
+gain and offset while SH is high, and OUT follows HOLD through the follower's gain and offset
+while RSEL is high. NOISE is the root sum of squares of the noise bench's five terms. Every
+parameter is read from a file that `benches/model.py` fits at the bench's corner from three
+block decks (`benches/model/skimmer.sp`, `chain.sp`) and the noise bench; none is typed in.
+`model/params_tt.txt` holds the tt fit for the make targets below.
+
+The model bench then runs the whole cell (`benches/model/point.sp`: low range, 100 nA
+background, 22 nA signal, second skimming frame after power-up) and the model under the
+sequencer at the same point, and compares INT at the end of integration:
+
+| corner | INT, transistors | INT, model | model_error_mv | OUT error (mV) | skim error, model | noise, model |
+|---|---|---|---|---|---|---|
+| tt | 1.00296 V | 1.00283 V | -0.13 | -0.20 | 0.029 % | 1.25 mV |
+| ss_cold | 1.03178 V | 1.03086 V | -0.92 | -1.02 | -0.030 % | 1.12 mV |
+| ff_hot | 0.96985 V | 0.97108 V | 1.23 | 1.22 | 0.136 % | 1.38 mV |
+| sf_hot | 1.00196 V | 1.00255 V | 0.59 | 0.39 | 0.070 % | 1.26 mV |
+| fs_cold | 1.00427 V | 1.00412 V | -0.15 | -0.09 | 0.077 % | 1.20 mV |
+
+The fitted terms at the low range's 100 nA end, with the same run's Cint:
+
+| | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|
+| mirror term | 0.008 % | -0.037 % | 0.047 % | 0.018 % | 0.001 % |
+| switch term | -0.006 % | 0.008 % | -0.011 % | -0.005 % | 0.033 % |
+| eta, low / high range | 99.03 / 99.93 % | 99.20 / 99.92 % | 98.60 / 99.90 % | 99.03 / 99.92 % | 98.95 / 99.91 % |
+
+eta is the model's fitted ratio of INT's swing to the charge that the same deck's Cint
+predicts over the nominal 12 us. It is a fit parameter, not the injection_efficiency row's
+measurement. The model's noise is the noise bench's terms at the corner's own temperature
+(27 C at tt), so it differs from the output_noise row, which is at 85 C.
+
+The model's output is linear in the signal by construction, so its INL reads zero. The
+circuit's own nonlinearity is the inl row's figure.
+
+Records on the model at tt (`model/params_tt.txt`, 2026-12-22):
+
+- `make linearity`: every 1 nA step up to 44 nA at 100 nA of background in the low range, and
+  every 10 nA step up to 440 nA at 1 uA in the high range. Swing 0.589 V and 0.591 V, gain
+  -13.40 mV/nA and -1.343 mV/nA, INL 0.0000 % (M).
+- `make frames16`: 16 low-range frames with 22 nA on every detector and each detector's
+  background moved between 50 and 100 nA from frame to frame. OUT stays within 0.578 to
+  0.579 V, a spread of 0.41 mV, and the largest frame-to-frame change is 0.30 mV (M). The
+  spread is the skim error's dependence on the background.
+
+![model transfer](model_transfer.png)
+
+## Sequencer
+
+The sequencer synthesises to about 240 sky130_fd_sc_hd cells. Its self-checking bench
+(`tb/sequencer_tb.sv` around the model) checks the order of every edge, one-hot selects,
+SKIM closing before CAL opens, non-overlap, every window length in both ranges, a RANGE
+change inside a frame, and EN falling inside a sub-frame and inside a background frame. A
+reset test drives RST_N and checks that no output is unknown.
+
+The kit's stock OpenROAD flow on sky130hd (`flow/run.sh`) places and routes it at 35 %
+utilisation (about 82 x 82 um) with the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C,
+1.95 V) Liberty sets and a 5 % derate. EN, RANGE and RST_N are asynchronous and reach only
+their synchronisers, so they carry a 5 ns bound in place of a clock relation.
+
+| check | slow corner | fast corner |
+|---|---|---|
+| setup slack | 4.413 ns | 4.865 ns |
+| hold slack (0.1 ns hold margin in the flow) | 0.306 ns | 0.136 ns |
+| routing DRC, antenna, slew, capacitance and fanout violations | 0 in all | |
+
+The worst setup path is the 5 ns bound on the asynchronous inputs. The sequencer bench and
+the reset test report 0 failures and 0 unknown outputs (L).
+
+![sequencer layout](sequencer_layout.png)
+
+The frames bench runs the synthesised netlist in Icarus inside ngspice (d_cosim), its
+outputs through sky130_fd_sc_hd buffers into the transistor cell, from power-up.
+
+## Curves
+
+Whole-cell transfer at tt, both ranges, with the residual of OUT from its line fit (E,
+`make sim`, 2026-12-22):
+
+![transfer](transfer_tt.png)
+
+Skim error and dark residual against background at the five corners (E, `tools/plot_datasheet.py` on that CI run's `build/signoff/lewskim/spec`):
+
+![skim error and dark residual](skim_dark.png)
+
+Output noise terms at 85 C (E, estimate from .noise, `tools/plot_datasheet.py` on the same run):
+
+![noise terms](noise_terms.png)
+
+Skim-error mismatch at ss_cold, 50 seeds (E, `tools/plot_datasheet.py` on that CI run's `build/signoff/lewskim/spec`):
+
+![mismatch](mismatch.png)
+
+Layout of the drawn skimmer (289 x 95 um) and OTA (94 x 142 um), `make layout-plot`:
+
+![layout](layout.png)
+
+## Deviations from the specification's wording
+
+- The 10:1 mirror is a simple nfet pair, as specified, with a self-biased cascode pair of the
+  same ratio holding its two drains equal. The kit's weak-inversion Early voltage of 5 to
+  9.5 V would otherwise put 1 to 11 % of error into the mirror.
+- The injection loop holds each cathode at DSENSE, the sensed potential of the detector
+  common (zero detector bias), rather than at an absolute 0.35 V. The common is fed at
+  0.35 V through 1 kohm, so its IR drop does not reach the detector's bias.
+- The skimmer has a PRESET pin and the integrator's window a STEER pin beyond the
+  specification's pin list. PRESET keeps the first memorize after an idle frame at the steady
+  error, and STEER lets RST and SH work on a static INT.
+- Only the skimmer and the OTA are drawn. The other blocks are simulated as schematics with
+  estimated wire loads, so every E figure is a mixed view.
+- The sequencer's power is not in the power row: one sequencer serves the whole array.
+
+## Open items
+
+`signoff/pending` lists what is not met. In short:
+
+- The stretch output-noise row is missed at every corner (1.12 to 1.38 mV against 1.0 mV at
+  85 C). The memorized term alone is 0.80 to 1.06 mV and the OTA's 0.66 to 0.75 mV.
+- The stretch frame-to-frame row is not measured under the synthesised sequencer (above).
+- The planted fault that puts PHI1's dummy on the wrong phase is a listed miss: it raises
+  the skim error to 0.59 % at tt and 0.85 % at ff_hot, inside the 2 % row.
+- The skimmer's and the OTA's own rows cannot be judged as extracted while the bias block is
+  not drawn. Their figures are in the table above.
+- The 4x4 tile with column-bus loading and the array's summed reset current is later work.
