@@ -12,8 +12,11 @@ drain, under a drain cascode, so only the signal reaches the integration node (1
 
 Every block is a hand-written SPICE subcircuit. The skimmer and the OTA are drawn
 (`layout/core.py`), and every bench simulates their netlists as extracted from the layout;
-the other blocks are simulated as schematics with estimated wire loads. `signoff/pending`
-lists every figure not yet met and every part of the specification not yet built.
+the other blocks are simulated as schematics with estimated wire loads. A synthesisable
+SystemVerilog sequencer (`rtl/sequencer.sv`) makes the control lines, and a real-number
+model (`model/lewskim_cell.sv`) takes its parameters from block simulations at each corner.
+`doc/datasheet.md` is the reference manual. `signoff/pending` lists every figure not yet
+met and every part of the specification not yet built.
 
 ## Block diagram
 
@@ -72,6 +75,16 @@ because some blocks of the cell are not drawn.
 | range_history (history.range_change_mv), project row | -0.6 to 0.6 mV | 0.0002 | 0.001 | 0.0001 | 0.0001 | 0.0003 |
 | int_switches (switches.ron_kohm), project row | at most 50 kohm | 10.3 | 31.5 | 8.5 | 14.9 | 7.7 |
 | model_skim_error (model.skim_error_pct), project row | -2 to 2 % | 0.029 | -0.030 | 0.136 | 0.070 | 0.077 |
+
+model_agreement compares the real-number model with the whole transistor cell at one
+operating point (low range, 100 nA background, 22 nA signal) with the model's parameters
+fitted by the same bench at the same corner. The sequencer rows come from its Icarus bench
+and reset test and from the kit's stock OpenROAD flow at the slow and fast corners with a
+5 % derate. The frames bench now runs the synthesised sequencer through ngspice's d_cosim,
+and ngspice's Icarus shim reports about 120 "time reversal" errors in each run, so signoff
+refuses frame_to_frame at every corner (`doc/design-notes.md`, item 50; `signoff/pending`).
+With the PWL phases the row read 0.0001 to 0.0006 mV. The datasheet, `doc/datasheet.md`,
+gives every figure with its view, the model's fits, the timing and the curves.
 
 The drawn cells' own rows, from `signoff run signoff/skimmer.toml` and `signoff run
 signoff/ota.toml` in the same CI run, with the cell extracted and its bias block as
@@ -193,17 +206,20 @@ sim` give the transfer plot. The Makefile puts `build/venv/bin` first on PATH fo
 target. While designing, run one bench at one corner: `signoff sim signoff/lewskim.toml
 BENCH --corner tt --samples 0`.
 
-`bash .ci/run` on a clean clone with an empty HOME took 23 min 37 s on this 8-core machine
-(2026-12-22): 69 pytest tests, the GDS, and `signoff run` on `lewskim.toml` (five corners
-side by side, the skim bench for 50 mismatch seeds at ss_cold, eight planted faults),
-`skimmer.toml` (DRC, LVS, extraction, its row at three corners, the layout fault) and
-`ota.toml`. Each ended SIGNOFF OPEN with every failure on `signoff/pending`. The tables above
-agree with that run's spec tables.
+`bash .ci/run` on a clean clone with an empty HOME took 25 min 8 s on this 8-core machine
+(2026-12-22): 79 pytest tests, the GDS, the sequencer's Icarus image for the frames bench,
+and `signoff run` on `lewskim.toml` (five corners side by side, the skim bench for 50
+mismatch seeds at ss_cold, the model bench at every corner, the sequencer's bench and flow
+once, ten planted faults), `skimmer.toml` (DRC, LVS, extraction, its row at three corners,
+the layout fault) and `ota.toml`. Each ended SIGNOFF OPEN with every failure on
+`signoff/pending`. The tables above agree with that run's spec tables.
 
 `make test` is what CI runs. `.ci/run` installs the apt packages it uses when they are
-missing (make, patch, ngspice, magic, netgen-lvs, klayout, python3, python3-venv), stops with a message when ngspice is
-older than 45 or `$PDK_ROOT` holds no sky130A, makes `build/venv` and puts it first on PATH
-(signoff's post commands call python3), prints `signoff/pending`, and calls `make test`.
+missing (make, patch, ngspice, magic, netgen-lvs, klayout, python3, python3-venv, jq, iverilog,
+yosys), stops with a message when ngspice is older than 45, `$PDK_ROOT` holds no sky130A,
+Yosys has no `read_slang` or `$FLOW_HOME` holds no sky130hd platform, makes `build/venv` and
+puts it first on PATH (signoff's post commands call python3), prints `signoff/pending`, and
+calls `make test`.
 
 ## Layout of the repository
 
