@@ -20,8 +20,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"]
 MARKERS = {"tt": "o", "ss_cold": "v", "ff_hot": "^", "sf_hot": "s", "fs_cold": "D"}
 
-# the dark bench's backgrounds in the order it prints them, nA
-DARK_BACKGROUNDS = {"low": [50, 100, 65, 85], "high": [500, 1000, 650, 850]}
+SCALE = {"n": 1e-9, "u": 1e-6}
+# the dark deck's background line, read from the deck that ran; the high range takes ten times
+DARK_LINE = re.compile(r"^\.param bg0 = (\S+) bg1 = (\S+) bg2 = (\S+) bg3 = (\S+)\s*$", re.MULTILINE)
 
 NOISE_TERMS = ["input_path", "memorized", "hold_ktc", "follower", "reset_ktc"]
 
@@ -51,6 +52,19 @@ def need(found, name, path, count=None):
     return values
 
 
+def dark_backgrounds(folder):
+    """The dark deck's four backgrounds in nA, in the order it prints its residuals."""
+    deck = folder / "run.sp"
+    match = DARK_LINE.search(deck.read_text()) if deck.is_file() else None
+    if not match:
+        raise RunError(f"{deck}: no background line")
+    try:
+        low = [float(v[:-1]) * SCALE[v[-1]] * 1e9 for v in match.groups()]
+    except (KeyError, ValueError):
+        raise RunError(f"{deck}: unparsed background line {match.group(0)}")
+    return {"low": low, "high": [10 * b for b in low]}
+
+
 def corner_folder(spec, bench, corner):
     """The corner's own folder of a bench, or its temperature-pinned one (noise at 85 C)."""
     plain = spec / bench / corner
@@ -76,10 +90,11 @@ def skim_and_dark(spec, out):
             points.sort()
             axes[0][column].plot(*zip(*points), marker=MARKERS[corner], label=corner)
 
-            log = corner_folder(spec, "dark", corner) / "run.log"
+            folder = corner_folder(spec, "dark", corner)
+            log = folder / "run.log"
             residual = need(figures(log), "dark_residual_pct", log, 8)
             part = residual[:4] if range_name == "low" else residual[4:]
-            dark = sorted(zip(DARK_BACKGROUNDS[range_name], part))
+            dark = sorted(zip(dark_backgrounds(folder)[range_name], part))
             axes[1][column].plot(*zip(*dark), marker=MARKERS[corner], label=corner)
         axes[0][column].set_title(f"{range_name} range")
         axes[1][column].set_xlabel("background (nA)")

@@ -63,23 +63,9 @@ XINT INT RANGE RST VRST VDD 0 integrator
 XSH INT HOLD SH VDD 0 sample_hold
 XSF HOLD OUT RSEL VDD 0 follower
 
-* column load: a 1 uA nfet sink and 2 pF of bus
-Icolref 0 colg {icol}
-XMcolr colg colg 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcol OUT colg 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Ccol OUT 0 {ccol}
-
-* control pins through the kit's buffers
-VDDL VDDL 0 {vdd}
-Xb0 lSEL0 0 0 VDDL VDDL SEL0 sky130_fd_sc_hd__buf_2
-Xb1 lSEL1 0 0 VDDL VDDL SEL1 sky130_fd_sc_hd__buf_2
-Xb2 lSEL2 0 0 VDDL VDDL SEL2 sky130_fd_sc_hd__buf_2
-Xb3 lSEL3 0 0 VDDL VDDL SEL3 sky130_fd_sc_hd__buf_2
-Xb9 lRST 0 0 VDDL VDDL RST sky130_fd_sc_hd__buf_2
-Xb10 lSTEER 0 0 VDDL VDDL STEER sky130_fd_sc_hd__buf_2
-Xb11 lRANGE 0 0 VDDL VDDL RANGE sky130_fd_sc_hd__buf_2
-Xb12 lSH 0 0 VDDL VDDL SH sky130_fd_sc_hd__buf_2
-Xb13 lRSEL 0 0 VDDL VDDL RSEL sky130_fd_sc_hd__buf_2
+* column load and control buffers as in every whole-cell bench, supplies settled
+.param tpup = 0 vup = 1
+.include $ROOT/benches/lib/cell_drive.spice
 
 * skimmer stand-in (block bench only), 1 V = 1 uA, with the skimmer's 30 fF on SKB
 .model calsw sw(vt={vdd/2} vh=0.05 ron=100 roff=1e13)

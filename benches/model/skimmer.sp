@@ -1,5 +1,6 @@
 Lewskim model fit: the skimmer's memorized current at both ends of each range
-* Bias and skimmer alone, SKB held at 0.5 V (X_k's level). A preset sub-frame, then memorize
+* Bias and skimmer alone (the skimmer block benches' fixture), SKB held at 0.5 V (X_k's
+* level). A preset sub-frame, then memorize
 * 100 and 50 nA in the low range and 1 and 0.5 uA in the high range, each from the state the
 * last one left. Per sub-frame, from the skimmer's supply current:
 *   mirror   memory current at the end of memorize against ICAL/10
@@ -7,10 +8,9 @@ Lewskim model fit: the skimmer's memorized current at both ends of each range
 *   droop    slope from the start of skim to the end of integration
 *   ical     ICAL's voltage at the end of memorize, the compliance the calibration source needs
 .include $ROOT/benches/lib/timing.spice
-.include $ROOT/benches/lib/phases.spice
+.include $ROOT/benches/lib/skimmer_fixture.spice
 
-.param t_p = 1u
-.param t_1 = {t_p + tsub_lo}
+.param t_1 = {tsub_lo}
 .param t_2 = {t_1 + tsub_lo}
 .param t_3 = {t_2 + tsub_lo}
 .param t_4 = {t_3 + tsub_hi}
@@ -29,37 +29,34 @@ Vp_tfine_hi p_tfine_hi 0 {tfine_hi}
 Vp_thold_lo p_thold_lo 0 {thold_lo}
 Vp_thold_hi p_thold_hi 0 {thold_hi}
 
-Xp s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_p} hi=0 det=0 sk=0 integ=0
-X1 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_1} hi=0 det=0
-X2 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_2} hi=0 det=0
-X3 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_3} hi=1 det=0
-X4 s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_4} hi=1 det=0
-
-* calibration source: ten times the current to be memorized while CAL is high, through the
-* cell's 0.2 pF on ICAL; 1 V on ical_level is 1 uA
-Vical_level ical_level 0 PWL(0 {10e6*i_1} {t_2-tr} {10e6*i_1} {t_2} {10e6*i_2} {t_3-tr} {10e6*i_2}
-+ {t_3} {10e6*i_3} {t_4-tr} {10e6*i_3} {t_4} {10e6*i_4})
-Bical 0 ICAL I = 1e-6 * v(ical_level) * v(lCAL) / vdd
-Cical ICAL 0 0.2p
-
 VDD VDD 0 {vdd}
-VDDSK VDDSK 0 {vdd}
+VDDB VDDB 0 {vdd}
 VDDL VDDL 0 {vdd}
+VDDSK VDDSK 0 {vdd}
 VSKB SKB 0 0.5
-Iref 0 IBIAS 1u
-XB IBIAS VBP VCP VCN VCS VCM VPRE VDD 0 bias
-XBC lCAL 0 0 VDDL VDDL CAL sky130_fd_sc_hd__buf_2
-XB1 lPHI1 0 0 VDDL VDDL PHI1 sky130_fd_sc_hd__buf_2
-XB2 lPHI2 0 0 VDDL VDDL PHI2 sky130_fd_sc_hd__buf_2
-XBS lSKIM 0 0 VDDL VDDL SKIM sky130_fd_sc_hd__buf_2
-XBP lPRESET 0 0 VDDL VDDL PRESET sky130_fd_sc_hd__buf_2
-XBR lRANGE 0 0 VDDL VDDL RANGE sky130_fd_sc_hd__buf_2
-XS ICAL SKB CAL PHI1 PHI2 SKIM PRESET RANGE VCS VPRE VDDSK VDD 0 skimmer
+
+* windows and calibration of the four sub-frames; PRESET falls tnov before the first memorize
+Rs1 scal 0 1
+Rs2 sphi1 0 1
+Rs3 sphi2 0 1
+Rs4 sskim 0 1
+Rs5 sical 0 1
+Bcal acal 0 V = min(vdd, v(scal))
+Bphi1 aphi1 0 V = min(vdd, v(sphi1))
+Bphi2 aphi2 0 V = min(vdd, v(sphi2))
+Bskim askim 0 V = min(vdd, v(sskim))
+Vpre apre 0 PWL(0 {vdd} {t_1-tnov-tr} {vdd} {t_1-tnov} 0)
+Vrng arng 0 PWL(0 0 {t_3-tres/2} 0 {t_3-tres/2+tr} {vdd})
+X1 scal sphi1 sphi2 sskim sical subframe t0={t_1} hi=0 ib={i_1}
+X2 scal sphi1 sphi2 sskim sical subframe t0={t_2} hi=0 ib={i_2}
+X3 scal sphi1 sphi2 sskim sical subframe t0={t_3} hi=1 ib={i_3}
+X4 scal sphi1 sphi2 sskim sical subframe t0={t_4} hi=1 ib={i_4}
+XD acal aphi1 aphi2 askim apre arng sical SKB VDDSK VDD VDDB VDDL dut
 
 .tran 20n {tstop} 0 100n
 .options reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-17 method=gear
 .control
-save i(vddsk) v(ical) p_t1 p_t2 p_t3 p_t4 p_i1 p_i2 p_i3 p_i4 p_tmem_lo p_tmem_hi p_tfine_lo p_tfine_hi
+save i(vddsk) v(xd.ical) p_t1 p_t2 p_t3 p_t4 p_i1 p_i2 p_i3 p_i4 p_tmem_lo p_tmem_hi p_tfine_lo p_tfine_hi
 + p_thold_lo p_thold_hi p_tskimend_lo p_tskimend_hi p_tintend_lo p_tintend_hi
 run
 let n = 1
@@ -80,7 +77,7 @@ while n <= 4
   let a = t0 + tm - 1u
   let b = t0 + tm
   meas tran imem avg i(vddsk) from=$&a to=$&b
-  meas tran vical avg v(ical) from=$&a to=$&b
+  meas tran vical avg v(xd.ical) from=$&a to=$&b
   let a = t0 + tc + 2u
   let b = t0 + tc + 3u
   meas tran istart avg i(vddsk) from=$&a to=$&b

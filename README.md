@@ -62,7 +62,7 @@ because some blocks of the cell are not drawn.
 | power (power.power_uw) | at most 15 uW | 11.29 | | | | |
 | typical_run (inl.full_signal_v) | 0.52 to 0.57 V, tt | 0.544 | | | | |
 | main_function (inl.full_signal_v) | 0.45 to 0.65 V | 0.544 | 0.488 | 0.614 | 0.545 | 0.543 |
-| model_agreement (model.model_error_mv), model against transistors | at most 6 mV | -0.13 | -0.92 | 1.23 | 0.59 | -0.15 |
+| model_agreement (model.model_error_mv), model against transistors | at most 6 mV | -0.13 | -0.93 | 1.22 | 0.58 | -0.15 |
 | output_noise_stretch | at most 1.0 mV (stretch) | 1.24 | 1.12 | 1.38 | 1.26 | 1.22 |
 | frame_to_frame (frames.frame_diff_mv), under the synthesised sequencer | at most 1 mV (stretch) | not measured (pending) | | | | |
 | sequencer_bench (sequencer.failures), logic | 0 | 0 | | | | |

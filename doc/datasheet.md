@@ -148,7 +148,7 @@ At ss_cold the source has 0.33 V of headroom to the 1.62 V supply at 10 uA.
 | power (power.power_uw) | at most 15 uW | E | 11.29 | | | | |
 | typical_run (inl.full_signal_v) | 0.52 to 0.57 V | E | 0.544 | | | | |
 | main_function (inl.full_signal_v) | 0.45 to 0.65 V | E | 0.544 | 0.488 | 0.614 | 0.545 | 0.543 |
-| model_agreement (model.model_error_mv) | at most 6 mV | M against E | -0.13 | -0.92 | 1.23 | 0.59 | -0.15 |
+| model_agreement (model.model_error_mv) | at most 6 mV | M against E | -0.13 | -0.93 | 1.22 | 0.58 | -0.15 |
 | output_noise_stretch (noise.out_noise_mv), stretch | at most 1.0 mV | E | 1.24 (missed) | 1.12 (missed) | 1.38 (missed) | 1.26 (missed) | 1.22 (missed) |
 | frame_to_frame (frames.frame_diff_mv), stretch | at most 1 mV | E | not measured | not measured | not measured | not measured | not measured |
 | sequencer_bench (sequencer.failures) | 0 | L | 0 | | | | |
@@ -209,7 +209,10 @@ gain and offset while SH is high, and OUT follows HOLD through the follower's ga
 while RSEL is high. NOISE is the root sum of squares of the noise bench's five terms. Every
 parameter is read from a file that `benches/model.py` fits at the bench's corner from three
 block decks (`benches/model/skimmer.sp`, `chain.sp`) and the noise bench; none is typed in.
-`model/params_tt.txt` holds the tt fit for the make targets below.
+The chain deck replaces the skimmer with a current source that returns the background
+sampled in the background sub-frame, so its fits carry none of the skimmer's error; the
+skimmer deck alone gives the skim terms, and model_agreement compares the model with the
+whole transistor cell, skimmer included. `model/params_tt.txt` holds the tt fit for the make targets below.
 
 The model bench then runs the whole cell (`benches/model/point.sp`: low range, 100 nA
 background, 22 nA signal, second skimming frame after power-up) and the model under the
@@ -218,9 +221,9 @@ sequencer at the same point, and compares INT at the end of integration:
 | corner | INT, transistors | INT, model | model_error_mv | OUT error (mV) | skim error, model | noise, model |
 |---|---|---|---|---|---|---|
 | tt | 1.00296 V | 1.00283 V | -0.13 | -0.20 | 0.029 % | 1.25 mV |
-| ss_cold | 1.03178 V | 1.03086 V | -0.92 | -1.02 | -0.030 % | 1.12 mV |
-| ff_hot | 0.96985 V | 0.97108 V | 1.23 | 1.22 | 0.136 % | 1.38 mV |
-| sf_hot | 1.00196 V | 1.00255 V | 0.59 | 0.39 | 0.070 % | 1.26 mV |
+| ss_cold | 1.03178 V | 1.03085 V | -0.93 | -1.03 | -0.030 % | 1.12 mV |
+| ff_hot | 0.96985 V | 0.97108 V | 1.22 | 1.22 | 0.136 % | 1.38 mV |
+| sf_hot | 1.00196 V | 1.00255 V | 0.58 | 0.39 | 0.070 % | 1.26 mV |
 | fs_cold | 1.00427 V | 1.00412 V | -0.15 | -0.09 | 0.077 % | 1.20 mV |
 
 The fitted terms at the low range's 100 nA end, with the same run's Cint:
@@ -228,7 +231,7 @@ The fitted terms at the low range's 100 nA end, with the same run's Cint:
 | | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
 | mirror term | 0.008 % | -0.037 % | 0.047 % | 0.018 % | 0.001 % |
-| switch term | -0.006 % | 0.008 % | -0.011 % | -0.005 % | 0.033 % |
+| switch term | -0.007 % | 0.005 % | -0.012 % | -0.006 % | 0.031 % |
 | eta, low / high range | 99.03 / 99.93 % | 99.20 / 99.92 % | 98.60 / 99.90 % | 99.03 / 99.92 % | 98.95 / 99.91 % |
 
 eta is the model's fitted ratio of INT's swing to the charge that the same deck's Cint
