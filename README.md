@@ -74,7 +74,7 @@ because some blocks of the cell are not drawn.
 | recovery (recovery.recovery_mv), project row | -0.6 to 0.6 mV | -0.010 | -0.002 | -0.013 | -0.022 | -0.003 |
 | range_history (history.range_change_mv), project row | -0.6 to 0.6 mV | 0.0002 | 0.001 | 0.0001 | 0.0001 | 0.0003 |
 | int_switches (switches.ron_kohm), project row | at most 50 kohm | 10.3 | 31.5 | 8.5 | 14.9 | 7.7 |
-| model_skim_error (model.skim_error_pct), project row | -2 to 2 % | 0.029 | -0.030 | 0.136 | 0.070 | 0.077 |
+| model_skim_error (model.skim_error_pct), project row | -2 to 2 % | 0.0285 | -0.030 | 0.136 | 0.070 | 0.077 |
 
 model_agreement compares the real-number model with the whole transistor cell at one
 operating point (low range, 100 nA background, 22 nA signal) with the model's parameters
@@ -206,7 +206,7 @@ sim` give the transfer plot. The Makefile puts `build/venv/bin` first on PATH fo
 target. While designing, run one bench at one corner: `signoff sim signoff/lewskim.toml
 BENCH --corner tt --samples 0`.
 
-`bash .ci/run` on a clean clone with an empty HOME took 25 min 8 s on this 8-core machine
+`bash .ci/run` on a clean clone with an empty HOME took 21 min 45 s on this 8-core machine
 (2026-12-22): 79 pytest tests, the GDS, the sequencer's Icarus image for the frames bench,
 and `signoff run` on `lewskim.toml` (five corners side by side, the skim bench for 50
 mismatch seeds at ss_cold, the model bench at every corner, the sequencer's bench and flow

@@ -126,7 +126,7 @@ from the sequencer's bench (`make timing`, `tb/sequencer_tb.sv` in Icarus, 2026-
 
 ICAL sits on the mirror's diode and cascode. The calibration source must push its current
 into the pin at the voltages below (the model bench's skimmer deck, `signoff sim
-signoff/lewskim.toml model --corner C`, 2026-12-22, E):
+signoff/lewskim.toml model --corner C` and the same bench in the CI run, 2026-12-22, E):
 
 | ICAL | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
@@ -160,7 +160,7 @@ At ss_cold the source has 0.33 V of headroom to the 1.62 V supply at 10 uA.
 | recovery (recovery.recovery_mv), project row | -0.6 to 0.6 mV | E | -0.010 | -0.002 | -0.013 | -0.022 | -0.003 |
 | range_history (history.range_change_mv), project row | -0.6 to 0.6 mV | E | 0.0002 | 0.001 | 0.0001 | 0.0001 | 0.0003 |
 | int_switches (switches.ron_kohm), project row | at most 50 kohm | E | 10.3 | 31.5 | 8.5 | 14.9 | 7.7 |
-| model_skim_error (model.skim_error_pct), project row | -2 to 2 % | M | 0.029 | -0.030 | 0.136 | 0.070 | 0.077 |
+| model_skim_error (model.skim_error_pct), project row | -2 to 2 % | M | 0.0285 | -0.030 | 0.136 | 0.070 | 0.077 |
 
 The drawn cells' own rows (`signoff run signoff/skimmer.toml` and `signoff/ota.toml` in the
 same CI run, the cell extracted and its bias block as schematic):
@@ -183,7 +183,7 @@ mismatch row is the skim bench at ss_cold with 50 fixed seeds.
 
 The integration gain is set by the cap_mim_m3_1 integration capacitor, whose value follows
 the kit's capacitance corner. The model bench measures Cint with a known current in the
-same run (M fit, 2026-12-22):
+same run (M fit, the model bench at each corner in the CI run named above, 2026-12-22):
 
 | | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
@@ -220,7 +220,7 @@ sequencer at the same point, and compares INT at the end of integration:
 
 | corner | INT, transistors | INT, model | model_error_mv | OUT error (mV) | skim error, model | noise, model |
 |---|---|---|---|---|---|---|
-| tt | 1.00296 V | 1.00283 V | -0.13 | -0.20 | 0.029 % | 1.25 mV |
+| tt | 1.00296 V | 1.00283 V | -0.13 | -0.20 | 0.0285 % | 1.25 mV |
 | ss_cold | 1.03178 V | 1.03085 V | -0.93 | -1.03 | -0.030 % | 1.12 mV |
 | ff_hot | 0.96985 V | 0.97108 V | 1.22 | 1.22 | 0.136 % | 1.38 mV |
 | sf_hot | 1.00196 V | 1.00255 V | 0.58 | 0.39 | 0.070 % | 1.26 mV |
@@ -252,6 +252,8 @@ Records on the model at tt (`model/params_tt.txt`, 2026-12-22):
   0.579 V, a spread of 0.41 mV, and the largest frame-to-frame change is 0.30 mV (M). The
   spread is the skim error's dependence on the background.
 
+Model transfer and residual of both ranges (M, `make linearity` at tt, 2026-12-22):
+
 ![model transfer](model_transfer.png)
 
 ## Sequencer
@@ -275,6 +277,9 @@ their synchronisers, so they carry a 5 ns bound in place of a clock relation.
 
 The worst setup path is the 5 ns bound on the asynchronous inputs. The sequencer bench and
 the reset test report 0 failures and 0 unknown outputs (L).
+
+The routed sequencer (L, `make seqflow-plot`: `flow/run.sh`, then `flow/layout.py` on its
+GDS, 2026-12-22):
 
 ![sequencer layout](sequencer_layout.png)
 
@@ -300,7 +305,8 @@ Skim-error mismatch at ss_cold, 50 seeds (E, `tools/plot_datasheet.py` on that C
 
 ![mismatch](mismatch.png)
 
-Layout of the drawn skimmer (289 x 95 um) and OTA (94 x 142 um), `make layout-plot`:
+Layout of the drawn skimmer (289 x 95 um) and OTA (94 x 142 um), `make layout-plot`,
+2026-12-22:
 
 ![layout](layout.png)
 
