@@ -12,6 +12,9 @@ Lewskim noise bench: output noise estimate, low range, 100 nA background, 85 C r
 * Cint and Ch are measured by AC in the same run; kT/C of reset and hold is added.
 .include $ROOT/benches/lib/timing.spice
 .include $ROOT/benches/lib/cell_env.spice
+
+* .noise gives no spectra under KLU
+.option sparse
 .param dnoise = 0
 .param ibg_n = 100n step_n = 5n vlev = 0.9
 Vp_ibg p_ibg 0 {ibg_n}

@@ -45,6 +45,5 @@ Vp_tread_int p_tread_int 0 {tread_int}
 Vp_tread_out p_tread_out 0 {tread_out}
 
 * transient print step and largest internal step of the whole-cell benches
-* 200 ns gave the inl bench's figures at tt of a 20 ns run to the digits printed, ten times faster.
 .param tstep = 20n
-.param tmax = 200n
+.param tmax = 1u
