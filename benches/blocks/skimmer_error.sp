@@ -43,7 +43,6 @@ XBR lRANGE 0 0 VDDL VDDL RANGE sky130_fd_sc_hd__buf_2
 XS ICAL SKB CAL PHI1 PHI2 SKIM PRESET RANGE VCS VPRE VDDSK VDD 0 skimmer
 
 .tran 20n {tstop} 0 100n
-.options reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-17 method=gear
 .control
 save i(vddsk) p_tls p_ths p_iblo p_ibhi p_tskimend_lo p_tskimend_hi
 run

@@ -54,7 +54,6 @@ X4 scal sphi1 sphi2 sskim sical subframe t0={t_4} hi=1 ib={i_4}
 XD acal aphi1 aphi2 askim apre arng sical SKB VDDSK VDD VDDB VDDL dut
 
 .tran 20n {tstop} 0 100n
-.options reltol=1e-5 abstol=1e-15 vntol=1e-7 chgtol=1e-17 method=gear
 .control
 save i(vddsk) v(xd.ical) p_t1 p_t2 p_t3 p_t4 p_i1 p_i2 p_i3 p_i4 p_tmem_lo p_tmem_hi p_tfine_lo p_tfine_hi
 + p_thold_lo p_thold_hi p_tskimend_lo p_tskimend_hi p_tintend_lo p_tintend_hi
