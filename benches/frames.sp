@@ -1,27 +1,28 @@
 Lewskim frames bench: frame-to-frame output difference at half well over 8 frames, under the synthesised sequencer (stretch)
 * From power-up (supplies ramped from 0 over 2 us): the sequencer's background frame, then
-* 8 low-range frames of four sub-frames at 75 nA of background and half-well signal (20 nA)
-* on every detector, the common fed through 1 kohm. OUT is read while HOLD holds each sample,
-* tread_out into the next sub-frame. frame_diff_mv is the largest |OUT(frame n) - OUT(frame
-* n-1)| over detectors and frames, the first frame after calibration included.
+* 8 high-range frames of four sub-frames at 0.75 uA of background and half-well signal
+* (0.2 uA) on every detector, the common fed through 1 kohm. The high range is run because
+* it reaches 8 frames in 1.6 ms against 4 ms for the low range. OUT is read while HOLD holds
+* each sample, tread_out into the next sub-frame. frame_diff_mv is the largest
+* |OUT(frame n) - OUT(frame n-1)| over detectors and frames, the first frame after
+* calibration included.
 .include $ROOT/benches/lib/timing.spice
 .include $ROOT/benches/lib/sequencer_cosim.spice
 .include $ROOT/benches/lib/cell_env.spice
 
-.param bg = 75n sig = 20n
+.param bg = 0.75u sig = 0.2u
 .param tpup = 2u
 
 * sequencer inputs: reset released and EN raised once the supplies are up
-.param nsub = 1252
 .param nen = 46
 Vrst_n seq_rst_n 0 PWL(0 0 3u 0 {3u + tr} {vdd})
 Ven seq_en 0 PWL(0 0 {nen*tclk} 0 {nen*tclk + tr} {vdd})
-Vrange seq_range 0 0
+Vrange seq_range 0 {vdd}
 
 * EN rises half a period ahead of rising edge nen. Two synchroniser flops, the start of the
-* count and the output register then raise SEL0 on edge nen + 3, and a low-range sub-frame
-* is nsub clock counts (TEND_LO of rtl/sequencer.sv).
-.param tsub = {nsub*tclk}
+* count and the output register then raise SEL0 on edge nen + 3. A high-range sub-frame is
+* TEND_HI clock counts of rtl/sequencer.sv, which is tsub_hi.
+.param tsub = {tsub_hi}
 .param t_b = {(nen + 3.5)*tclk}
 .param t_f = {t_b + 4*tsub}
 .param tstop = {t_f + 32*tsub + 6u}
