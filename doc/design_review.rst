@@ -151,3 +151,12 @@ and ``cal_opens_before_skim`` fail model_skim_error and sequencer_bench.
      - MPC precharges the plate to VRST while RST is on in the low range.
      - history: range_change_mv within 0.006 mV, plate at least 0.70 V, at every corner and
        crossing; planted fault ``no_plate_precharge`` fails range_history.
+   * - R26
+     - The OTA's gain missed its 80 dB at OUT 0.95 V at 1.62 V and 85 C (ff, fs and ss), and
+       the case was not listed.
+     - medium
+     - Not mended. The pair and its cascode share 0.28 V there (fs), so no VCP gets past
+       73.1 dB, and a W/L 180/2 pair that reaches 82.5 dB raises the output noise (design
+       notes, item 51). Listed on ``signoff/pending`` as ota-gain-crossing.
+     - ota_gain on the extracted OTA at those crossings: 74.60 (ff), 69.33 (fs) and 80.12 dB
+       (ss); loop there: OTAO at most 0.845 V, where the gain is at least 86.1 dB.

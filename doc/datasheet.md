@@ -336,4 +336,7 @@ Layout of the drawn skimmer (289 x 95 um) and OTA (94 x 142 um), `make layout-pl
   the skim error to 0.59 % at tt and 0.85 % at ff_hot, inside the 2 % row.
 - The skimmer's and the OTA's own rows cannot be judged as extracted while the bias block is
   not drawn. Their figures are in the table above.
+- The OTA's gain at OUT 0.95 V is 69.3 to 80.1 dB at 1.62 V and 85 C, against its 80 dB over
+  OUT 0.45 to 0.95 V. The cell drives OTAO no higher than 0.85 V there, where the gain is at
+  least 86 dB.
 - The 4x4 tile with column-bus loading and the array's summed reset current is later work.

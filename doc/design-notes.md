@@ -111,6 +111,30 @@ Runs are of 2026-12-21 for the first cut (items marked so) and of 2026-12-22 oth
    (43 dB, ota_ac block bench). Its n-well is at VDD.
 22. **An lvt input pair caps OUT near 0.55 V at ff_hot** (first cut, ota_ac block bench), so
    the pair is not lvt.
+51. **The gain fell short at OUT 0.95 V at 1.62 V and 85 C** (review R26, a crossing). ota_gain
+   on the extracted OTA, run by `signoff sim` with a copy of `signoff/ota.toml` that adds the
+   crossings as corners, reads 74.60 (ff), 69.33 (fs) and 80.12 dB (ss) with high R and C, and
+   the same with low or nominal R and C. The pair's gate is at DSENSE (0.35 V), so its source
+   sits at 0.35 V plus the hvt pair's VSG, which is 0.878 V at fs there, and the pair and the
+   PMOS cascode share 0.28 V at OUT 0.95 V. VCP (0.085 V) gives the pair 0.163 V and the
+   cascode 0.114 V, since the cascode's VSG is 0.98 V with its well at VDD. The tail keeps
+   0.39 V that the pair cannot pass down. About 0.32 V is needed for 80 dB, and the pair's VSG
+   spans 0.88 V (fs, 85 C) to 1.12 V (ss_cold, where the tail is left 0.146 V), so a
+   telescopic stack at 1.62 V reaches both ends only with a pair some 40 mV higher in VSG and
+   no margin. Three attempts, on the schematic with the ota_gain fixture:
+
+   | attempt | OUT 0.95 V at fs, ff, ss, 1.62 V, 85 C | cost |
+   |---|---|---|
+   | VCP 41 mV higher, the bias stack split as MB1 L 4 over MB2 L 7 | 73.07, 76.28, 81.85 dB | 0.6 to 0.9 dB less at OUT 0.45 V (ff_hot 82.27 dB) |
+   | reference current 1.5 to 4 times, VCP set anew at each | 76.5 dB at most (fs, four times, tail 19.3 uA) | at two times (75.6 dB) the tail alone adds 8.7 uW at tt to the power row's 11.3 uW, against its 15 uW |
+   | pair W/L 180/2, the same gate area, with the first attempt's VCP | 82.54, 83.07, 84.24 dB | the OTA's noise term 7 % higher, output noise 1.265 to 1.293 mV at tt and 1.414 to 1.443 mV at ff_hot (noise sims, schematic), tail at ss_cold 0.095 V |
+
+   An ideal offset swept on VCP in front of the extracted OTA peaks at 72.7 dB (fs) and 76.0 dB
+   (ff), so no VCP, fixed or tracking, reaches 80 dB there. The third attempt meets the gain
+   but raises the noise row's figure and moves the stretch noise row further off, so it was not
+   kept. In the cell OTAO stays at or below 0.845 V at those crossings (1.4 uA, loop bench),
+   where the gain is 86.1 dB or more. The case stands on `signoff/pending`
+   (ota-gain-crossing), and `signoff/ota.toml` keeps its three corners.
 
 ## Integrator, sample-and-hold, follower
 
@@ -297,8 +321,9 @@ itself. Every row's figure holds there after items 17 and 26:
 | ron_kohm | 8.3 to 10.9 | 8.3 to 10.9 | 11.7 to 31.5 | 6.5 to 8.5 |
 | history range_change_mv | -0.006 | -0.004 | 0.001 | 0 |
 
-The OTA's own gain, on its block bench at 1.62 V and 85 C with high R and C, falls to 74.8
-(ff), 69.5 (fs) and 80.2 dB (ss) at OUT 0.95 V, because VCP leaves the PMOS cascode only
-0.11 to 0.14 V there; the old OTA read 75.0, 69.1 and 78.4 dB. In the cell OTAO stays below
-0.80 V at the hot corners, where the gain is 91 dB and more (loop bench), so no row moves,
-but the OTA's 80 dB target is not met over its whole range at those crossings.
+The OTA's own gain at OUT 0.95 V falls to 74.60 (ff), 69.33 (fs) and 80.12 dB (ss) at 1.62 V
+and 85 C, with the OTA extracted and with any R and C, against its 80 dB over OUT 0.45
+to 0.95 V, because the pair and its cascode have too little voltage there (item 51). In the
+cell OTAO stays at or below 0.793 V (ff), 0.845 V (fs) and 0.837 V (ss) at those crossings
+(loop bench, 1.4 uA), where the gain is at least 86.1 dB, so no row moves. The case stands on
+`signoff/pending`.
