@@ -2,8 +2,10 @@ Lewskim noise bench: output noise estimate, low range, 100 nA background, 85 C r
 * An estimate from .noise, since ngspice has no periodic noise analysis: the whole cell is
 * set at the DC state of each phase by static controls, and tools/noise_terms.py (post)
 * weights and adds the terms. The detector's own noise is left out (its shunt is noiseless).
-*   memorize  CAL, PHI1, PHI2 on, 1 uA into ICAL: the noise on MEMG that PHI2 samples, and
-*             the memory's gm from a 1 % step of ICAL
+*   memorize  CAL, PHI1, PHI2 on, 1 uA into ICAL: the noise on MEMG that PHI1 samples (the
+*             coarse sample), and the memory's gm from a 1 % step of ICAL
+*   fine      PHI1 open, PHI2 and CAL on: the noise on MEMG that PHI2 samples (the fine
+*             sample), and the share of a charge put on MEMG that is left after tfine_lo
 *   integrate detector 0 at 100 nA plus the smallest step, SKIM closed, MEMG held at its
 *             memorized level and INT at 0.9 V by bench resistors of 1 ohm: the noise current
 *             into INT, device by device, weighted by the 12 us window from 1 Hz (a one-second
@@ -14,6 +16,9 @@ Lewskim noise bench: output noise estimate, low range, 100 nA background, 85 C r
 .include $ROOT/benches/lib/cell_env.spice
 .param dnoise = 0
 .param ibg_n = 100n step_n = 5n vlev = 0.9
+.param qpert = 1f tpert = 1u tpw = 0.1u
+Vp_tfine p_tfine 0 {tfine_lo}
+Vp_tread p_tread 0 {tpert + tpw + 20n}
 Vp_ibg p_ibg 0 {ibg_n}
 Vp_step p_step 0 {step_n}
 Btemp ptemp 0 V = temper
@@ -46,6 +51,11 @@ Ical_n 0 ICAL DC {10*ibg_n}
 Vlev lev 0 {vlev}
 Vmemg memlev 0 0
 Rmemg xcell.xskim.memg memlev 1e15 noisy=0
+Efine finelev 0 xcell.xskim.memf 0 1
+Rfine xcell.xskim.memg finelev 1e15 noisy=0
+Ifine 0 xcell.xskim.memg DC 0
+* the known charge on MEMG in the fine state's transient
+Ipert 0 xcell.xskim.memg PWL(0 0 {tpert} 0 {tpert+1n} {qpert/tpw} {tpert+tpw} {qpert/tpw} {tpert+tpw+1n} 0)
 Vint intlev 0 {vlev}
 Rint xcell.int intlev 1e15 noisy=0
 Hin nina 0 Vint 1
@@ -79,6 +89,40 @@ let gm = abs(0.01*$ibg/($g2 - $g1))
 set gms = $&gm
 noise v(xcell.xskim.memg) vph0 dec 20 1 1g
 set vnm = $&onoise_total
+
+* fine: PHI1 open, PHI2 and CAL on, and the noise on MEMG that PHI2 samples
+* MEMG's DC is held at MEMF's through a noiseless 10 Tohm, so the memory carries ICAL/10 as
+* it did in memorize; a fixed level a millivolt off would move SKO by volts. MEMG's own
+* leakage (pA at 85 C) is fed from a bench source, taken from a first operating point through
+* 1 Gohm, so that the hold carries almost nothing and SKO stays at its memorized level.
+alter vlphi1 dc = 0
+alter rfine = 1e9
+op
+let ileak = (v(xcell.xskim.memf) - v(xcell.xskim.memg))/1e9
+alter ifine dc = $&ileak
+alter rfine = 1e13
+op
+let dsko = 1e3*(v(xcell.xskim.sko) - $g1)
+set dskos = $&dsko
+let tread = v(p_tread)
+let tend = tread + v(p_tfine)
+let tstop = tend + 1e-6
+set treads = $&tread
+set tends = $&tend
+set tstops = $&tstop
+noise v(xcell.xskim.memg) vph0 dec 20 1 1g
+set vnc = $&onoise_total
+
+* fine: the share of a charge put on MEMG that is left when PHI2 opens
+tran 0.1u $tstops 0 0.2u
+let dmemg = v(xcell.xskim.memg) - v(xcell.xskim.memg)[0]
+meas tran fine_kick_v find v(dmemg) at=$treads
+meas tran fine_end_v find v(dmemg) at=$tends
+let left = fine_end_v/fine_kick_v
+set lefts = $&left
+alter vlphi1 dc = $vh
+alter rfine = 1e15
+alter ifine dc = 0
 
 * hold: the follower's output noise, and its gain
 alter vlsh dc = 0
@@ -137,7 +181,9 @@ echo "chold $chs" >> noise_params.txt
 echo "temp_c $tc" >> noise_params.txt
 echo "gain_sf $gains" >> noise_params.txt
 echo "gm_mem $gms" >> noise_params.txt
-echo "vn_memg $vnm" >> noise_params.txt
+echo "vn_coarse $vnm" >> noise_params.txt
+echo "vn_fine $vnc" >> noise_params.txt
+echo "fine_left $lefts" >> noise_params.txt
 echo "vn_follower $vnf" >> noise_params.txt
 let cp = 1e12*$cis
 let hp = 1e12*$chs
@@ -147,5 +193,8 @@ echo "chold_pf = $&hp"
 echo "memory_gm_us = $&gu"
 echo "follower_gain = $gains"
 echo "temp_c = $tc"
+let lp = 100*$lefts
+echo "fine_left_pct = $&lp"
+echo "fine_sko_shift_mv = $dskos"
 .endc
 .end

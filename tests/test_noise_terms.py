@@ -40,7 +40,8 @@ def spectra(density_of):
 
 
 PARAMS = {"tint": 12e-6, "fmin": 1.0, "cint": 1e-12, "chold": 0.1e-12, "temp_c": 27.0,
-          "gain_sf": 0.99, "gm_mem": 1e-6, "vn_memg": 50e-6, "vn_follower": 60e-6}
+          "gain_sf": 0.99, "gm_mem": 1e-6, "vn_coarse": 50e-6, "vn_fine": 20e-6, "fine_left": 0.1,
+          "vn_follower": 60e-6}
 
 
 def write_params(path, params=PARAMS):
@@ -79,10 +80,27 @@ def test_ktc_and_memorized_terms():
     kt = 1.380649e-23 * 300.15
     assert out["reset_ktc"] == pytest.approx(math.sqrt(kt / 1e-12), rel=1e-9)
     assert out["hold_ktc"] == pytest.approx(0.99 * math.sqrt(kt / 0.1e-12), rel=1e-9)
-    assert out["memorized"] == pytest.approx(1e-6 * 50e-6 * 12e-6 / 1e-12, rel=1e-9)
+    assert out["memorized"] == pytest.approx(math.hypot(0.1 * 0.6e-3, 0.24e-3), rel=1e-9)
     parts = [out[k] for k in ("input_path", "memorized", "reset_ktc", "hold_ktc", "follower")]
     assert out["out_noise"] == pytest.approx(math.sqrt(sum(x * x for x in parts)), rel=1e-12)
     assert "bench" in out
+
+
+def test_memory_samples_each_in_its_own_state():
+    """1 uS, 12 us on 1 pF: 12 V/V from MEMG to OUT. The coarse 50 uV gives 0.6 mV, of which the
+    fine phase leaves a tenth, and the fine 20 uV gives 0.24 mV: sqrt(0.06^2 + 0.24^2) mV."""
+    freq, vectors = spectra({BENCH: lambda f: np.full_like(f, 1e-15)})
+    out = nt.terms(vectors, PARAMS)
+    assert out["coarse_sample"] == pytest.approx(0.6e-3, rel=1e-9)
+    assert out["coarse_left"] == pytest.approx(0.06e-3, rel=1e-9)
+    assert out["fine_sample"] == pytest.approx(0.24e-3, rel=1e-9)
+    assert out["memorized"] == pytest.approx(0.24739e-3, rel=1e-4)
+    # the two samples swapped: the coarse one is now the larger share of what is left
+    swapped = nt.terms(vectors, dict(PARAMS, vn_coarse=20e-6, vn_fine=50e-6))
+    assert swapped["memorized"] == pytest.approx(0.60048e-3, rel=1e-4)
+    # no fine correction at all leaves the coarse sample whole
+    whole = nt.terms(vectors, dict(PARAMS, fine_left=1.0))
+    assert whole["memorized"] == pytest.approx(math.hypot(0.6e-3, 0.24e-3), rel=1e-9)
 
 
 def test_main_reads_files_and_prints(tmp_path, capsys):
@@ -93,6 +111,8 @@ def test_main_reads_files_and_prints(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert printed.startswith("out_noise_mv = ")
     assert "memory_channel_mv = " in printed
+    for name in ("coarse_sample", "coarse_left", "fine_sample", "memorized"):
+        assert f"{name}_mv = " in printed
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
@@ -106,6 +126,25 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
     (tmp_path / "bad.raw").write_text(raw.read_text().replace("e-13", "e-1x", 1))
     assert nt.main(["--dir", str(tmp_path), "--spectra", "bad.raw", "--params", "p.txt"]) == 1
     params.write_text(params.read_text().replace("cint 1e-12\n", ""))
+    assert nt.main(["--dir", str(tmp_path), "--spectra", "s.raw", "--params", "p.txt"]) == 1
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("fine_left 0.1\n", ""),
+    lambda text: text.replace("vn_fine 2e-05\n", ""),
+    lambda text: text.replace("fine_left 0.1", "fine_left 0.1x"),
+    lambda text: text.replace("fine_left 0.1", "fine_left 1.5"),
+    lambda text: text.replace("fine_left 0.1", "fine_left -0.1"),
+    lambda text: text.replace("fine_left 0.1", "fine_left nan"),
+    lambda text: text.replace("vn_fine 2e-05", "vn_fine 0"),
+])
+def test_missing_or_garbled_fine_inputs_fail(tmp_path, change):
+    freq, vectors = spectra({MEM: lambda f: np.full_like(f, 1e-13)})
+    write_raw(tmp_path / "s.raw", freq, vectors)
+    params = write_params(tmp_path / "p.txt")
+    text = params.read_text()
+    assert change(text) != text
+    params.write_text(change(text))
     assert nt.main(["--dir", str(tmp_path), "--spectra", "s.raw", "--params", "p.txt"]) == 1
 
 

@@ -7,10 +7,16 @@ referred to INT:
 
     v_in^2 = integral from f_min of S_i(f) (sin(pi f T) / (pi f))^2 df / Cint^2
 
-The other terms come from the bench's parameter file:
+The other terms come from the bench's parameter file. The memory's gate takes two samples,
+each in its own state: the coarse one as PHI1 opens (vn_coarse, the noise on MEMG in
+memorize), of which the fine phase leaves the share fine_left, and the fine one as PHI2
+opens (vn_fine, the noise on MEMG with PHI1 open):
 
-    memorized   = gm_mem * vn_memg * T / Cint    (noise on MEMG when PHI2 opens)
-    reset kT/C  = sqrt(k T_abs / Cint)
+    coarse_sample = gm_mem * vn_coarse * T / Cint
+    coarse_left   = fine_left * coarse_sample
+    fine_sample   = gm_mem * vn_fine * T / Cint
+    memorized     = sqrt(coarse_left^2 + fine_sample^2)   (independent events)
+    reset kT/C    = sqrt(k T_abs / Cint)
     hold kT/C   = gain_sf * sqrt(k T_abs / Ch)
     follower    = the follower's and column load's output noise, integrated
 
@@ -47,7 +53,8 @@ BLOCKS = {
     "xsf": "follower_in",
 }
 
-PARAMS = ("tint", "fmin", "cint", "chold", "temp_c", "gain_sf", "gm_mem", "vn_memg", "vn_follower")
+PARAMS = ("tint", "fmin", "cint", "chold", "temp_c", "gain_sf", "gm_mem", "vn_coarse", "vn_fine",
+          "fine_left", "vn_follower")
 
 
 class NoiseInputError(ValueError):
@@ -101,8 +108,14 @@ def read_params(path: Path) -> dict[str, float]:
     if missing:
         raise NoiseInputError(f"{path} lacks {', '.join(missing)}")
     for name in PARAMS:
-        if name != "temp_c" and not (math.isfinite(params[name]) and params[name] > 0):
+        if name in ("temp_c", "fine_left"):
+            if not math.isfinite(params[name]):
+                raise NoiseInputError(f"{path}: {name} is not finite")
+        elif not (math.isfinite(params[name]) and params[name] > 0):
             raise NoiseInputError(f"{path}: {name} must be positive, not {params[name]}")
+    # a share of the coarse sample, so a settling that grew or changed sign is a broken run
+    if not 0 <= params["fine_left"] <= 1:
+        raise NoiseInputError(f"{path}: fine_left must lie from 0 to 1, not {params['fine_left']}")
     return params
 
 
@@ -166,7 +179,11 @@ def terms(vectors: dict[str, np.ndarray], p: dict[str, float]) -> dict[str, floa
     for group, density in sorted(groups.items()):
         out[group] = math.sqrt(window_integral(freq, density, p["tint"], p["fmin"]) * scale)
     kt = BOLTZMANN * (p["temp_c"] + 273.15)
-    out["memorized"] = p["gm_mem"] * p["vn_memg"] * p["tint"] / p["cint"]
+    to_output = p["gm_mem"] * p["tint"] / p["cint"]
+    out["coarse_sample"] = to_output * p["vn_coarse"]
+    out["coarse_left"] = p["fine_left"] * out["coarse_sample"]
+    out["fine_sample"] = to_output * p["vn_fine"]
+    out["memorized"] = math.hypot(out["coarse_left"], out["fine_sample"])
     out["reset_ktc"] = math.sqrt(kt / p["cint"])
     out["hold_ktc"] = p["gain_sf"] * math.sqrt(kt / p["chold"])
     out["follower"] = p["vn_follower"]
