@@ -13,7 +13,7 @@ GMID_JOBS ?= 4
 PYTHON_EXE ?= python3
 
 .PHONY: venv sim test tables pytest layout layout-plot signoff crossings clean cosim \
-	model-params linearity frames16 timing seqflow-plot
+	model-params linearity frames16 timing seqflow-plot fine
 
 venv: $(VENV)/.installed
 
@@ -86,6 +86,13 @@ test: tables pytest signoff
 
 clean:
 	rm -rf build
+
+# the fine phase's time constant on the drawn skimmer at the five corners, outside CI
+CORNERS := tt ss_cold ff_hot sf_hot fs_cold
+fine: venv layout
+	@for c in $(CORNERS); do \
+	  signoff sim benches/fine.toml fine --corner $$c --out build/fine/$$c | grep -v '^Not a sign-off'; \
+	done
 
 # the shortest whole-cell runs at the crossings of the specification's ranges, outside CI
 CROSSINGS := ff_hot_low ff_hot_low_rchigh ss_cold_rclow ff_hot_rchigh
