@@ -12,7 +12,7 @@ Lewskim frames bench: frame-to-frame output difference at half well over 8 frame
 .param tpup = 2u
 
 * sequencer inputs: reset released and EN raised once the supplies are up
-.param nsub = 1252
+.param nsub = 2652
 .param nen = 46
 Vrst_n seq_rst_n 0 PWL(0 0 3u 0 {3u + tr} {vdd})
 Ven seq_en 0 PWL(0 0 {nen*tclk} 0 {nen*tclk + tr} {vdd})

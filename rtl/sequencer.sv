@@ -1,11 +1,12 @@
 // Every window is a whole number of 100 ns counts at the 10 MHz clock, the shortest
-// being the 100 ns gaps that order SEL, SKIM and RST, so the low range's 125.2 us
-// sub-frame fits an 11-bit count.
+// being the 100 ns gaps that order SEL, SKIM and RST, so the low range's 265.2 us
+// sub-frame fits a 12-bit count.
 module sequencer #(
   // window lengths in clock counts, low range (0.88 pF) and high range (8.8 pF)
   parameter int TMEM_LO  = 600,
   parameter int TMEM_HI  = 150,
-  parameter int TFINE    = 100,
+  parameter int TFINE_LO = 1500,
+  parameter int TFINE_HI = 350,
   parameter int THOLD    = 5,
   parameter int TSKIM_LO = 400,
   parameter int TSKIM_HI = 100,
@@ -36,8 +37,8 @@ module sequencer #(
   output logic       RANGE_OUT
 );
 
-  localparam int TEND_LO = TMEM_LO + TFINE + THOLD + TSKIM_LO + TRSO + TINT + TSAMP + TRES;
-  localparam int TEND_HI = TMEM_HI + TFINE + THOLD + TSKIM_HI + TRSO + TINT + TSAMP + TRES;
+  localparam int TEND_LO = TMEM_LO + TFINE_LO + THOLD + TSKIM_LO + TRSO + TINT + TSAMP + TRES;
+  localparam int TEND_HI = TMEM_HI + TFINE_HI + THOLD + TSKIM_HI + TRSO + TINT + TSAMP + TRES;
   localparam int W = $clog2(TEND_LO > TEND_HI ? TEND_LO : TEND_HI);
 
   // edge positions in a sub-frame, counted from the rise of SEL
@@ -73,7 +74,7 @@ module sequencer #(
 
   always_comb begin
     t_mem       = at(range_q, TMEM_LO, TMEM_HI);
-    t_fine      = t_mem + W'(TFINE);
+    t_fine      = t_mem + at(range_q, TFINE_LO, TFINE_HI);
     t_hold      = t_fine + W'(THOLD);
     t_skim_on   = t_hold;
     t_cal_off   = t_hold + W'(TMBB);

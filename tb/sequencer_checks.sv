@@ -17,7 +17,6 @@ module sequencer_checks (
 );
 
   // sub-frame table, ns
-  localparam real FINE      = 10000.0;
   localparam real HOLD      = 500.0;
   localparam real INTEGRATE = 12000.0;
   localparam real SAMPLE    = 2000.0;
@@ -38,12 +37,16 @@ module sequencer_checks (
     return high ? 15000.0 : 60000.0;
   endfunction
 
+  function automatic real fine(input logic high);
+    return high ? 35000.0 : 150000.0;
+  endfunction
+
   function automatic real skim(input logic high);
     return high ? 10000.0 : 40000.0;
   endfunction
 
   function automatic real subframe(input logic high);
-    return memorize(high) + FINE + HOLD + skim(high) + STEER_AFTER_RST + INTEGRATE + SAMPLE + RESET;
+    return memorize(high) + fine(high) + HOLD + skim(high) + STEER_AFTER_RST + INTEGRATE + SAMPLE + RESET;
   endfunction
 
   // bit positions of the watched lines; SEL0 to SEL3 are bits 0 to 3
@@ -164,7 +167,7 @@ module sequencer_checks (
       quiet(B_PHI2);
       quiet(B_SKIM);
       quiet(B_STEER);
-      window("SEL rise to SH rise", started, first_rise(B_SH), memorize(high) + FINE + HOLD);
+      window("SEL rise to SH rise", started, first_rise(B_SH), memorize(high) + fine(high) + HOLD);
       window("skim (SH rise to RST opening)", first_rise(B_SH), first_fall(B_RST), skim(high));
       window("RST opening to SH fall", first_fall(B_RST), first_fall(B_SH),
              STEER_AFTER_RST + INTEGRATE + SAMPLE);
@@ -190,7 +193,7 @@ module sequencer_checks (
       window("SEL rise to PHI1 rise", started, first_rise(B_PHI1), 0.0);
       window("SEL rise to PHI2 rise", started, first_rise(B_PHI2), 0.0);
       window("memorize (SEL rise to PHI1 fall)", started, first_fall(B_PHI1), memorize(high));
-      window("fine (PHI1 fall to PHI2 fall)", first_fall(B_PHI1), first_fall(B_PHI2), FINE);
+      window("fine (PHI1 fall to PHI2 fall)", first_fall(B_PHI1), first_fall(B_PHI2), fine(high));
       window("hold (PHI2 fall to SKIM closing)", first_fall(B_PHI2), first_rise(B_SKIM), HOLD);
 
       // skim

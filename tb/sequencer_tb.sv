@@ -123,8 +123,8 @@ module sequencer_tb;
 
   // a sequence that stalls fails instead of running on
   initial begin
-    #4.0ms;
-    checks.fail("the stimulus did not reach its end by 4 ms");
+    #8.0ms;
+    checks.fail("the stimulus did not reach its end by 8 ms");
     checks.report();
     $finish;
   end

@@ -15,8 +15,11 @@
 * phase lengths, low range (0.88 pF) and high range (8.8 pF)
 * The skim phase is the one X_k needs after SKIM closes: 40 and 10 us keep D_k within 0.3 uV
 * over the last 5 us of skim at every corner (skim bench).
-.param tmem_lo = 60u  tfine_lo = 10u  thold_lo = 0.5u  tskim_lo = 40u
-.param tmem_hi = 15u  tfine_hi = 10u  thold_hi = 0.5u  tskim_hi = 10u
+* The fine phase leaves at most e^-2 of the coarse sample on MEMG. Its loop is slowest at
+* ff_hot and the lowest background, where it takes 148 us at 50 nA and 32 us at 0.5 uA to
+* get there (skimmer_fine block bench on the drawn skimmer).
+.param tmem_lo = 60u  tfine_lo = 150u  thold_lo = 0.5u  tskim_lo = 40u
+.param tmem_hi = 15u  tfine_hi = 35u   thold_hi = 0.5u  tskim_hi = 10u
 
 * sub-frame lengths: memorize + fine + hold + skim + RST-open + integrate + sample + reset
 .param tsub_lo = {tmem_lo + tfine_lo + thold_lo + tskim_lo + trso + tint + tsamp + tres}

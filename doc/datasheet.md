@@ -86,22 +86,22 @@ Sequencer (`rtl/sequencer.sv`):
 
 The sequencer counts every window in 100 ns clock periods from one parameter table. The
 clock is 10 MHz because the shortest gaps that order the edges (SEL non-overlap, SKIM after
-STEER, RST after SH) are 100 ns, and one count each is enough; the 125.2 us low-range
-sub-frame then needs an 11-bit counter.
+STEER, RST after SH) are 100 ns, and one count each is enough; the 265.2 us low-range
+sub-frame then needs a 12-bit counter.
 
 | phase | lines | low range | high range |
 |---|---|---|---|
 | memorize | SEL k, CAL, PHI1, PHI2, RST | 600 (60 us) | 150 (15 us) |
-| fine | PHI1 open | 100 (10 us) | 100 (10 us) |
+| fine | PHI1 open | 1500 (150 us) | 350 (35 us) |
 | hold | PHI2 open | 5 (0.5 us) | 5 (0.5 us) |
 | skim | SKIM and SH close, CAL opens 2 counts later | 400 (40 us) | 100 (10 us) |
 | reset open | RST opens before STEER | 2 (0.2 us) | 2 (0.2 us) |
 | integrate | STEER | 120 (12 us) | 120 (12 us) |
 | sample | SKIM opens 1 count after STEER, SH falls | 20 (2 us) | 20 (2 us) |
 | reset | RST closes 1 count after SH, SEL falls 1 count before the next SEL | 5 (0.5 us) | 5 (0.5 us) |
-| sub-frame | | 1252 (125.2 us) | 502 (50.2 us) |
+| sub-frame | | 2652 (265.2 us) | 752 (75.2 us) |
 
-A frame is 500.8 us in the low range and 200.8 us in the high range. The diagram is drawn
+A frame is 1060.8 us in the low range and 300.8 us in the high range. The diagram is drawn
 from the sequencer's bench (`make timing`, `tb/sequencer_tb.sv` in Icarus, 2026-12-22):
 
 ![sub-frame timing](timing.png)
