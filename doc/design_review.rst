@@ -151,3 +151,12 @@ and ``cal_opens_before_skim`` fail model_skim_error and sequencer_bench.
      - MPC precharges the plate to VRST while RST is on in the low range.
      - history: range_change_mv within 0.006 mV, plate at least 0.70 V, at every corner and
        crossing; planted fault ``no_plate_precharge`` fails range_history.
+   * - R25
+     - The memory's noise was read in a state in which it is never sampled, and the 10 us
+       fine phase left 77 to 87 % of the coarse sample in the low range.
+     - medium
+     - One term for each sample in its own state, with the fine phase's share from the
+       noise bench's own transient. Fine phase 150 us (low range) and 35 us (high range),
+       at most e^-2 of the coarse sample left at ff_hot and the lowest background.
+     - noise: memorized_mv 0.24 to 0.31 mV (was 0.80 to 1.06) and out_noise_mv 0.83 to
+       0.93 mV at 85 C at every corner; ``make fine``: 13.2 and 12.4 % left at ff_hot.

@@ -55,6 +55,29 @@ Runs are of 2026-12-21 for the first cut (items marked so) and of 2026-12-22 oth
    4 pA out of MEMG at ff_hot (about 0.1 %, skimmer_memory block bench), where the real
    leakage is about 1 pA. The sign-off configuration sets gmin to 1e-14 for every bench.
 
+51. **The memory's noise was read in a state in which it is never sampled** (review R25). The
+   noise bench took MEMG's noise with CAL, PHI1 and PHI2 closed and carried all of it to OUT
+   (0.80 to 1.06 mV of 1.12 to 1.38 mV at 85 C). In use PHI1 opens first, and the fine loop
+   pulls MEMG back through C2 with a time constant of about C1 (C0 + C2)/(C2 gm). A known
+   charge put on MEMG of the drawn skimmer at PHI1's fall fell to 1/e in 38 to 69 us in the
+   low range and 4.4 to 14 us in the high range over the five corners, slowest at ff_hot and
+   the lowest background (skimmer_fine block bench, `make fine`). The 10 us fine phase
+   therefore left 77 to 87 % of the coarse sample in the low range and 17 to 49 % in the high
+   range. At ff_hot the error settles toward a floor (4.5 % at 50 nA, 7.2 % at 0.5 uA),
+   because the loop's gain at DC is finite with the memory's cascode near triode there. The
+   fine phase is now 150 us in the low range and 35 us in the high range, which leaves 13.2
+   and 12.4 % at ff_hot and at most 10.6 and 5.0 % at the other corners. The noise bench now
+   reads the coarse sample in memorize, scales it by the share that its own transient leaves
+   after tfine_lo, and adds the fine sample, read on MEMG with PHI1 open, as an independent
+   event. At 85 C the memorized term is 0.24 to 0.31 mV and out_noise_mv 0.83 to 0.93 mV over
+   the five corners (noise sims), so the stretch row is met. The skim error hardly moves
+   (0.027 to 0.047 % at tt, was -0.003 to 0.035 %, and -0.021 to -0.013 % at ss_cold, was
+   -0.045 to -0.026 %). The cost is time. The low range's sub-frame grows from 125.2 to
+   265.2 us and its memorize window (memorize, fine, hold and the gap before CAL opens, in
+   which the column's ICAL line is taken) from 70.7 to 210.7 us. In the high range they grow
+   from 50.2 to 75.2 us and from 25.7 to 50.7 us. Runs over low-range sub-frames take longer
+   (the skim sim at tt, 56 to 86 s).
+
 ## SBDI front end and its bias
 
 9. **The injection loop starved when the skimmer worked** (review R10). Skimming into D_k left
