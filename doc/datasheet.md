@@ -329,11 +329,14 @@ Layout of the drawn skimmer (289 x 95 um) and OTA (94 x 142 um), `make layout-pl
 
 `signoff/pending` lists what is not met. In short:
 
-- The stretch output-noise row is missed at every corner (1.12 to 1.38 mV against 1.0 mV at
-  85 C). The memorized term alone is 0.80 to 1.06 mV and the OTA's 0.66 to 0.75 mV.
+- The stretch output-noise row was missed in the run above (1.12 to 1.38 mV against 1.0 mV
+  at 85 C). Since the fine phase was lengthened and the noise bench reads each memory sample
+  in its own state, it reads 0.83 to 0.93 mV at the five corners (`signoff sim
+  signoff/lewskim.toml noise --corner C`, 2026-12-22, E), and it is off the pending list.
 - The stretch frame-to-frame row is not measured under the synthesised sequencer (above).
 - The planted fault that puts PHI1's dummy on the wrong phase is a listed miss: it raises
-  the skim error to 0.59 % at tt and 0.85 % at ff_hot, inside the 2 % row.
+  the skim error to 0.10 % at tt and 0.43 % at ff_hot, inside the 2 % row (skim sims with
+  the fault applied, 2026-12-22, E).
 - The skimmer's and the OTA's own rows cannot be judged as extracted while the bias block is
   not drawn. Their figures are in the table above.
 - The 4x4 tile with column-bus loading and the array's summed reset current is later work.
