@@ -151,6 +151,53 @@ and ``cal_opens_before_skim`` fail model_skim_error and sequencer_bench.
      - MPC precharges the plate to VRST while RST is on in the low range.
      - history: range_change_mv within 0.006 mV, plate at least 0.70 V, at every corner and
        crossing; planted fault ``no_plate_precharge`` fails range_history.
+   * - R18
+     - No whole-cell run has the logic acting: the frames bench under d_cosim is refused at
+       every corner (121 "time reversal" errors at tt), and every bench with a locked row
+       takes its phases from the PWL stand-in.
+     - high
+     - Not yet shown. The synthesised sequencer as XSPICE digital primitives under the inl
+       and frames benches at every corner (plan, part 5).
+     - Not yet shown.
+   * - R19
+     - The model is compared only at the currents of its own fits, and its INL is 0 by
+       construction.
+     - high
+     - Not yet shown. Comparison at points that no fit uses, the measured curvature in the
+       model, a planted model slip (plan, part 5).
+     - Not yet shown.
+   * - R20
+     - ``make venv`` then ``make sim`` on a fresh clone stopped on a missing
+       ``build/gds/ota.gds`` and measured nothing.
+     - high
+     - ``make sim`` depends on the venv and the drawn cells' GDS, checks ngspice and the kit
+       with ``tools/check_environment`` (shared with ``.ci/run``), writes its plot under
+       ``build/``; ``.ci/run`` runs ``make sim`` on its clean checkout before ``make test``.
+     - ``.ci/run`` on a clean clone (README); ``tests/test_check_environment.py``.
+   * - R21
+     - HOLD moves up to 3.6 mV over the 71 us it is held at ff, 1.62 V, 85 C, so OUT depends
+       on when the column reads it.
+     - medium
+     - Not yet shown. A stated read window under RSEL and a hold switch that keeps OUT
+       within 0.6 mV over it (plan, part 7).
+     - Not yet shown.
+   * - R22
+     - EN low opens every osel switch, so the loop is open and the held gates drift.
+     - medium
+     - Not yet shown. A defined park with EN low and a bench that takes EN low inside a
+       sub-frame (plan, part 7).
+     - Not yet shown.
+   * - R23
+     - Bias settling after power-up is not shown (VCN charges through MFN alone).
+     - medium
+     - Not yet shown. A supply-ramp bench at ss_cold and a first background frame after it
+       (plan, part 6).
+     - Not yet shown.
+   * - R24
+     - The skimmer's p dummies close one inverter ahead of their switches' opening.
+     - low
+     - Not yet shown. The SBDI's order in the skimmer's schematic and layout (plan, part 6).
+     - Not yet shown.
    * - R25
      - The memory's noise was read in a state in which it is never sampled, and the 10 us
        fine phase left 77 to 87 % of the coarse sample in the low range.
@@ -166,6 +213,58 @@ and ``cal_opens_before_skim`` fail model_skim_error and sequencer_bench.
      - medium
      - Not mended. The pair and its cascode share 0.28 V there (fs), so no VCP gets past
        73.1 dB, and a W/L 180/2 pair that reaches 82.5 dB raises the output noise (design
-       notes, item 51). Listed on ``signoff/pending`` as ota-gain-crossing.
+       notes, item 52). Listed on ``signoff/pending`` as ota-gain-crossing.
      - ota_gain on the extracted OTA at those crossings: 74.60 (ff), 69.33 (fs) and 80.12 dB
        (ss); loop there: OTAO at most 0.845 V, where the gain is at least 86.1 dB.
+   * - R27
+     - The layout script packs its own metal-2 tracks and searches riser positions, so
+       MEMG's neighbours follow from the packing order.
+     - medium
+     - Not yet shown. Literal track and riser tables, one script a block (plan, part 6).
+     - Not yet shown.
+   * - R28
+     - The drawn cells' own rows can never clear while their benches take bias from the
+       undrawn bias block.
+     - medium
+     - Not yet shown. The bias block and the rest of the cell drawn (plan, part 6). Both
+       rows stand on ``signoff/pending`` with their figures.
+     - Not yet shown.
+   * - R29
+     - The drawn cells cannot tile: ports 20 to 45 um inside the edge, OUT on metal 4.
+     - medium
+     - Not yet shown. The whole cell at a tileable pitch with every port at its edge (plan,
+       part 6).
+     - Not yet shown.
+   * - R30
+     - Sixteen cells in step share one ICAL line and one bus a column, so each memorizes the
+       column's mean.
+     - high
+     - Not yet shown. Rows staggered by one memorize window on the column's ICAL, each
+       row's RSEL in its own slot (plan, part 7).
+     - Not yet shown.
+   * - R31
+     - 160 um square cannot hold the devices as sized.
+     - medium
+     - Not yet shown. The pitch from a floorplan, at most 200 um, with the mirror folded in
+       two (plan, part 6).
+     - Not yet shown.
+   * - R32
+     - Skim-off mode would saturate INT on 0.88 pF.
+     - medium
+     - Not yet shown. Skim-off integrates on 8.8 pF with a stated current limit (plan,
+       part 8).
+     - Not yet shown.
+   * - R33
+     - The tile's common lifts every cathode by up to 90 mV while VCM stays on VSS.
+     - high
+     - Not yet shown. VCM built on DSENSE (plan, part 7).
+     - Not yet shown.
+   * - R34
+     - The tile at five corners does not fit in CI, and CI itself took 466 minutes of CPU
+       time on a clean clone.
+     - high
+     - CI's benches made cheaper without dropping a corner, seed, row or fault (design
+       notes, item CI_ITEM); the tile's record runs at tt in CI and its other corners by a
+       make target (plan, part 7).
+     - ``.ci/run`` on a clean clone: CPU time in the README. The tile's record: not yet
+       shown.

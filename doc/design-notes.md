@@ -134,7 +134,7 @@ Runs are of 2026-12-21 for the first cut (items marked so) and of 2026-12-22 oth
    (43 dB, ota_ac block bench). Its n-well is at VDD.
 22. **An lvt input pair caps OUT near 0.55 V at ff_hot** (first cut, ota_ac block bench), so
    the pair is not lvt.
-51. **The gain fell short at OUT 0.95 V at 1.62 V and 85 C** (review R26, a crossing). ota_gain
+52. **The gain fell short at OUT 0.95 V at 1.62 V and 85 C** (review R26, a crossing). ota_gain
    on the extracted OTA, run by `signoff sim` with a copy of `signoff/ota.toml` that adds the
    crossings as corners, reads 74.60 (ff), 69.33 (fs) and 80.12 dB (ss) with high R and C, and
    the same with low or nominal R and C. The pair's gate is at DSENSE (0.35 V), so its source
@@ -346,7 +346,7 @@ itself. Every row's figure holds there after items 17 and 26:
 
 The OTA's own gain at OUT 0.95 V falls to 74.60 (ff), 69.33 (fs) and 80.12 dB (ss) at 1.62 V
 and 85 C, with the OTA extracted and with any R and C, against its 80 dB over OUT 0.45
-to 0.95 V, because the pair and its cascode have too little voltage there (item 51). In the
+to 0.95 V, because the pair and its cascode have too little voltage there (item 52). In the
 cell OTAO stays at or below 0.793 V (ff), 0.845 V (fs) and 0.837 V (ss) at those crossings
 (loop bench, 1.4 uA), where the gain is at least 86.1 dB, so no row moves. The case stands on
 `signoff/pending`.
