@@ -117,7 +117,7 @@ noise v(xcell.xskim.memg) vph0 dec 20 1 1g
 set vnc = $&onoise_total
 
 * fine: the share of a charge put on MEMG that is left when PHI2 opens
-tran 0.1u $tstops 0 0.2u
+tran 0.1u $tstops 0 1u
 let dmemg = v(xcell.xskim.memg) - v(xcell.xskim.memg)[0]
 meas tran fine_kick_v find v(dmemg) at=$treads
 meas tran fine_end_v find v(dmemg) at=$tends

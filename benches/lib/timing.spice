@@ -48,5 +48,7 @@ Vp_tread_int p_tread_int 0 {tread_int}
 Vp_tread_out p_tread_out 0 {tread_out}
 
 * transient print step and largest internal step of the whole-cell benches
+* The phase edges set the step wherever the cell moves; 2 us only spans the quiet stretches
+* (design notes, item 53).
 .param tstep = 20n
-.param tmax = 1u
+.param tmax = 2u
