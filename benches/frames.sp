@@ -1,11 +1,5 @@
-Lewskim frames bench: frame-to-frame output difference at half well over 8 frames, under the synthesised sequencer (stretch)
-* From power-up (supplies ramped from 0 over 2 us): the sequencer's background frame, then
-* 8 high-range frames of four sub-frames at 0.75 uA of background and half-well signal
-* (0.2 uA) on every detector, the common fed through 1 kohm. The high range is run because
-* it reaches 8 frames in 1.6 ms against 4 ms for the low range. OUT is read while HOLD holds
-* each sample, tread_out into the next sub-frame. frame_diff_mv is the largest
-* |OUT(frame n) - OUT(frame n-1)| over detectors and frames, the first frame after
-* calibration included.
+Lewskim frames bench: frame-to-frame output difference at half well over 8 frames from power-up, under the synthesised sequencer (stretch)
+* The high range reaches 8 frames soonest (2.4 ms against 8.5 ms for the low range).
 .include $ROOT/benches/lib/timing.spice
 .include $ROOT/benches/lib/sequencer_cosim.spice
 .include $ROOT/benches/lib/cell_env.spice

@@ -1,13 +1,4 @@
-Lewskim inl bench: integration nonlinearity and full signal, both ranges
-* Low range at its highest background (100 nA) with signal steps of 5 to 40 nA, then the
-* high range at 1 uA with steps of 0.05 to 0.4 uA. Each range runs a background frame and
-* then the two measured frames a and c (steps 4 1 2 3, then 8 5 6 7 on detectors 0 to 3),
-* the first of them right after calibration, with no warm-up frame. Between the low
-* range's frames a and c sits an idle high-range sub-frame, so detector 0's top step is the
-* first integration after a high-to-low RANGE change (range_change_mv, its distance from
-* the line through the other seven points). OUT is read while HOLD holds each sample, tread_out
-* into the next sub-frame; inl_pct is the largest distance from the least-squares line of
-* OUT against signal, in % of 0.6 V; full_signal_v is INT's fall over 12 us at the top step.
+Lewskim inl bench: integration nonlinearity and full signal of both ranges at the highest background
 .include $ROOT/benches/lib/timing.spice
 .include $ROOT/benches/lib/phases.spice
 .include $ROOT/benches/lib/cell_env.spice
@@ -42,8 +33,10 @@ Vph3 ph3 0 PWL(0 {ul} {t_la} {ul} {t_la+tr} {ul+3*sl} {t_lc} {ul+3*sl} {t_lc+tr}
 + {t_hb} {ul+7*sl} {t_hb+tr} {uh} {t_ha} {uh} {t_ha+tr} {uh+3*sh} {t_hc} {uh+3*sh} {t_hc+tr} {uh+7*sh})
 
 Xlb s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_lb} hi=0 sk=0 integ=0 calm=1
+* frame a follows calibration directly, with no warm-up frame
 Xla s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_la} hi=0
-* high-range idle sub-frame between frames a and c: RANGE high, then low again (case 1)
+* an idle high-range sub-frame, so that detector 0's top step is the first integration after
+* RANGE falls (range_change_mv)
 Xpre s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre subframe t0={t_pre} hi=1 det=3 sk=0 integ=0
 Xlc s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_lc} hi=0
 Xhb s0 s1 s2 s3 scal sphi1 sphi2 sskim srstb ssteer ssh srng scalm spre frame t0={t_hb} hi=1 sk=0 integ=0 calm=1

@@ -1,17 +1,6 @@
-Lewskim noise bench: output noise estimate, low range, 100 nA background, 85 C row
-* An estimate from .noise, since ngspice has no periodic noise analysis: the whole cell is
-* set at the DC state of each phase by static controls, and tools/noise_terms.py (post)
-* weights and adds the terms. The detector's own noise is left out (its shunt is noiseless).
-*   memorize  CAL, PHI1, PHI2 on, 1 uA into ICAL: the noise on MEMG that PHI1 samples (the
-*             coarse sample), and the memory's gm from a 1 % step of ICAL
-*   fine      PHI1 open, PHI2 and CAL on: the noise on MEMG that PHI2 samples (the fine
-*             sample), and the share of a charge put on MEMG that is left after tfine_lo
-*   integrate detector 0 at 100 nA plus the smallest step, SKIM closed, MEMG held at its
-*             memorized level and INT at 0.9 V by bench resistors of 1 ohm: the noise current
-*             into INT, device by device, weighted by the 12 us window from 1 Hz (a one-second
-*             observation, since nothing double-samples the OTA's 1/f noise)
-*   hold      SH open, HOLD held at 0.9 V: the follower's and column load's output noise
-* Cint and Ch are measured by AC in the same run; kT/C of reset and hold is added.
+Lewskim noise bench: output noise estimate from .noise, low range, 100 nA background, 85 C
+* ngspice has no periodic noise analysis, so each phase is held in its DC state by static
+* controls and tools/noise_terms.py weights and adds the terms. The detector is noiseless.
 .include $ROOT/benches/lib/timing.spice
 .include $ROOT/benches/lib/cell_env.spice
 
@@ -76,7 +65,7 @@ set ibg = $&v(p_ibg)
 set stp = $&v(p_step)
 set tw = $&v(p_tint)
 
-* memorize: MEMG, gm, and the noise sampled on MEMG
+* memorize: MEMG, gm from a 1 % step of ICAL, and the noise that PHI1 samples on MEMG
 set g1 = $&v(xcell.xskim.memg)
 let ic1 = 10.1*$ibg
 alter ical_n dc = $&ic1
@@ -165,6 +154,7 @@ set cis = $&ci
 alter @iint_ac[acmag] = 0
 
 * integrate: skimmer on at its memorized level, noise current into INT
+* from 1 Hz, a one-second observation, because nothing double-samples the OTA's 1/f noise
 alter vlpreset dc = 0
 alter vlskim dc = $vh
 alter vmemg dc = $g1

@@ -1,8 +1,5 @@
-skimmer_error -- bias and skimmer: the first sub-frame after a preset frame, both ranges
-* A preset frame, one low-range sub-frame memorizing 50 nA, a high-range preset frame, one
-* high-range sub-frame memorizing 1 uA; the phases are the cell's, from phases.spice. The
-* skimmed current is the skimmer's supply current over the last 0.5 us of skim, against
-* ICAL / 10. SKB is held at 0.5 V.
+skimmer_error -- bias and skimmer: memorized-current error of the first sub-frame after a preset frame, 50 nA and 1 uA
+* SKB is held at 0.5 V, X_k's level in the cell.
 .include $ROOT/benches/lib/timing.spice
 .include $ROOT/benches/lib/phases.spice
 

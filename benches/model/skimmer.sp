@@ -1,12 +1,5 @@
-Lewskim model fit: the skimmer's memorized current at both ends of each range
-* Bias and skimmer alone (the skimmer block benches' fixture), SKB held at 0.5 V (X_k's
-* level). A preset sub-frame, then memorize
-* 100 and 50 nA in the low range and 1 and 0.5 uA in the high range, each from the state the
-* last one left. Per sub-frame, from the skimmer's supply current:
-*   mirror   memory current at the end of memorize against ICAL/10
-*   switch   start of skim (2 to 3 us after SKIM closes) against the end of memorize
-*   droop    slope from the start of skim to the end of integration
-*   ical     ICAL's voltage at the end of memorize, the compliance the calibration source needs
+Lewskim model fit: the skimmer's mirror, switch and droop terms at both ends of each range
+* SKB is held at 0.5 V, X_k's level in the cell.
 .include $ROOT/benches/lib/timing.spice
 .include $ROOT/benches/lib/skimmer_fixture.spice
 
