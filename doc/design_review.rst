@@ -3,7 +3,8 @@ Lewskim design review
 
 The plan was reviewed before any circuit existed (R1 to R9), the first cut was reviewed
 after it ran at every corner (R10 to R17), and a second reading of the plan raised one more
-case. The table gives each finding's failing case, its severity, the fix, and the run that
+case. The landed design was then reviewed whole, and the revised plan once more (R18 to
+R34); findings that later parts of the plan take read "not yet shown". The table gives each finding's failing case, its severity, the fix, and the run that
 shows the fix. Severity is high where a row of the specification failed or would have,
 medium where a design budget or a review target was missed, and low otherwise.
 
@@ -264,7 +265,7 @@ and ``cal_opens_before_skim`` fail model_skim_error and sequencer_bench.
        time on a clean clone.
      - high
      - CI's benches made cheaper without dropping a corner, seed, row or fault (design
-       notes, item CI_ITEM); the tile's record runs at tt in CI and its other corners by a
+       notes, item 53); the tile's record runs at tt in CI and its other corners by a
        make target (plan, part 7).
      - ``.ci/run`` on a clean clone: CPU time in the README. The tile's record: not yet
        shown.

@@ -220,6 +220,43 @@ Runs are of 2026-12-21 for the first cut (items marked so) and of 2026-12-22 oth
    .noise run with pts_per_summary names device spectra `onoise.DEVICE` as well as
    `onoise_DEVICE`.
 
+53. **CI took 466 minutes of CPU time on a clean clone** (review R34), more than a 2-core
+   machine can run in CI's 120 minutes. Most of it was the whole-cell transients at a 200 ns
+   largest step with Sparse, the 50 mismatch seeds on the skim bench, the frames bench's low
+   range, and the skimmer decks' tight tolerances. Every transient deck now runs with KLU
+   (`[spice] options` of each configuration; the noise deck selects Sparse, since `.noise`
+   gives no spectra under KLU) and a 2 us largest step (timing.spice), the skimmer's
+   memorized-error and fit decks drop their reltol 1e-5 and gear for the cell's tolerances,
+   the frames record runs in the high range, which reaches 8 frames soonest, and the noise
+   bench's fine-phase transient takes a 1 us step. No corner, seed, row, fault or named case
+   was dropped. Against a 200 ns run of the same design (skim, inl, recovery and dark sims at
+   tt, ff_hot and fs_cold, inl and recovery at sf_hot, inj, park, power and model at tt,
+   2026-12-22), the rows' figures moved at most: skim_error 0.008 %, inl 0.0034 % (fs_cold),
+   dark_residual 0.0025 %, recovery 0.010 mV (sf_hot), park_bias 0.002 mV, inj_eff 0.002 %,
+   model_error 0.03 mV, power 0; each is under a tenth of its row's margin. At ss_cold only a
+   5 us step was compared, and it moved these figures by at most 0.004 % or 0.004 mV. A 5 us
+   step moved recovery by 0.11 mV at ff_hot, over a tenth of its margin, so it was not taken. The skimmer decks at the cell's tolerances read within
+   0.01 % (memorized_error) and 0.003 % (the fitted switch term) of the tight ones. Run
+   times of one bench at tt on one thread, 8 runs at once, before and after (the after
+   column includes the fine phase of item 51, which doubles the low range's sub-frame):
+
+   | bench | before | after |
+   |---|---|---|
+   | skim | 74 s | 33 s |
+   | dark | 71 s | 31 s |
+   | inl | 98 s | 40 s |
+   | inj | 68 s | 31 s |
+   | park | 63 s | 25 s |
+   | recovery | 92 s | 35 s |
+   | frames | 261 s | 111 s |
+   | model | 121 s | 58 s |
+   | history | 23 s | 10 s |
+   | power | 35 s | 17 s |
+   | noise | 14 s | 16 s |
+   | loop | 12 s | 9 s |
+   | switches | 3 s | 4 s |
+   | skimmer_error (skimmer.toml) | 44 s | 16 s |
+
 ## Layout
 
 Runs in this section are `signoff run signoff/skimmer.toml --only drc,lvs,pex` (and the same
