@@ -174,7 +174,8 @@ and ``cal_opens_before_skim`` fail model_skim_error and sequencer_bench.
      - ``make sim`` depends on the venv and the drawn cells' GDS, checks ngspice and the kit
        with ``tools/check_environment`` (shared with ``.ci/run``), writes its plot under
        ``build/``; ``.ci/run`` runs ``make sim`` on its clean checkout before ``make test``.
-     - ``.ci/run`` on a clean clone (README); ``tests/test_check_environment.py``.
+     - ``.ci/run`` on a clean clone of 2026-12-23, which ran ``make sim`` first;
+       ``tests/test_check_environment.py``.
    * - R21
      - HOLD moves up to 3.6 mV over the 71 us it is held at ff, 1.62 V, 85 C, so OUT depends
        on when the column reads it.
@@ -207,7 +208,8 @@ and ``cal_opens_before_skim`` fail model_skim_error and sequencer_bench.
        noise bench's own transient. Fine phase 150 us (low range) and 35 us (high range),
        at most e^-2 of the coarse sample left at ff_hot and the lowest background.
      - noise: memorized_mv 0.24 to 0.31 mV (was 0.80 to 1.06) and out_noise_mv 0.83 to
-       0.93 mV at 85 C at every corner; ``make fine``: 13.2 and 12.4 % left at ff_hot.
+       0.93 mV at 85 C at every corner, in the CI run of 2026-12-23 too; ``make fine``: 13.2
+       and 12.4 % left at ff_hot.
    * - R26
      - The OTA's gain missed its 80 dB at OUT 0.95 V at 1.62 V and 85 C (ff, fs and ss), and
        the case was not listed.
@@ -267,5 +269,5 @@ and ``cal_opens_before_skim`` fail model_skim_error and sequencer_bench.
      - CI's benches made cheaper without dropping a corner, seed, row or fault (design
        notes, item 53); the tile's record runs at tt in CI and its other corners by a
        make target (plan, part 7).
-     - ``.ci/run`` on a clean clone: CPU time in the README. The tile's record: not yet
-       shown.
+     - ``.ci/run`` on a clean clone of 2026-12-23: 73 min of user CPU time and 14 min 55 s
+       of wall time on 8 cores (README). The tile's record: not yet shown.

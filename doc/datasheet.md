@@ -17,18 +17,20 @@ Every figure below is marked with the view it comes from:
 | L | logic simulation or the OpenROAD flow |
 
 Unless another run is named, E, M and L figures are from `signoff run
-signoff/lewskim.toml` in `.ci/run` on a clean clone on 2026-12-22, the run that the README's
-results name. signoff prints the whole-cell rows as "met on the schematic", because the
-bias, SBDI, integrator, sample-and-hold and follower blocks are not drawn. The README also
-keeps every row as simulated with all blocks as schematics, before the layout.
+signoff/lewskim.toml` in `.ci/run` on a clean clone of commit 15a31bd on 2026-12-23, the run
+that the README's results name. signoff prints the whole-cell rows as "met on the
+schematic", because the bias, SBDI, integrator, sample-and-hold and follower blocks are not
+drawn. The section Before layout keeps every row as simulated with all blocks as
+schematics.
 
 ## Operation
 
 A frame is four sub-frames, one for each detector in turn (SEL0 to SEL3). In each
 sub-frame the calibration source pushes ten times the selected detector's background into
 ICAL, and the skimmer's 10:1 mirror and memory transistor settle to the background
-(memorize). PHI1 and PHI2 then open, the memory's gate is held on its three MIM capacitors,
-and SKIM returns the memorized current into the drain of the detector's injection
+(memorize). PHI1 opens first, and through the fine phase the memory's loop pulls the
+sample that PHI1 left on its gate back through C2. PHI2 then opens, the memory's gate is held
+on its three MIM capacitors, and SKIM returns the memorized current into the drain of the detector's injection
 transistor, under its drain cascode. RST opens, STEER sends the drain current to INT for
 12 us, and INT falls by the signal's charge only. SH samples INT onto HOLD, the source
 follower drives OUT while RSEL is high, and RST closes for the next sub-frame.
@@ -126,7 +128,7 @@ from the sequencer's bench (`make timing`, `tb/sequencer_tb.sv` in Icarus, 2026-
 
 ICAL sits on the mirror's diode and cascode. The calibration source must push its current
 into the pin at the voltages below (the model bench's skimmer deck, `signoff sim
-signoff/lewskim.toml model --corner C` and the same bench in the CI run, 2026-12-22, E):
+signoff/lewskim.toml model --corner C` and the same bench in the CI run, 2026-12-23, E):
 
 | ICAL | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
@@ -139,51 +141,84 @@ At ss_cold the source has 0.33 V of headroom to the 1.62 V supply at 10 uA.
 
 | row (bench.figure) | limit | view | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| skim_error (skim.skim_error_pct) | -2 to 2 % | E | -0.003 to 0.035 | -0.045 to -0.026 | 0.074 to 0.191 | 0.010 to 0.083 | 0.018 to 0.086 |
-| skim_mismatch (skim.skim_worst_pct), mean +- 3 sigma, 50 seeds | -3 to 3 % | E | | -1.41 to 1.07 | | | |
-| inl (inl.inl_pct) | at most 0.1 % | E | 0.010 | 0.029 | 0.029 | 0.027 | 0.007 |
-| injection_efficiency (inj.inj_eff_pct), 50 nA | at least 99 % | E | 99.98 | 99.91 | 99.98 | 99.98 | 99.93 |
+| skim_error (skim.skim_error_pct) | -2 to 2 % | E | 0.028 to 0.044 | -0.022 to -0.018 | 0.094 to 0.331 | 0.024 to 0.200 | 0.046 to 0.095 |
+| skim_mismatch (skim.skim_worst_pct), mean +- 3 sigma, 50 seeds | -3 to 3 % | E | | -1.380 to 1.096 | | | |
+| inl (inl.inl_pct) | at most 0.1 % | E | 0.010 | 0.028 | 0.029 | 0.026 | 0.011 |
+| injection_efficiency (inj.inj_eff_pct), 50 nA | at least 99 % | E | 99.98 | 99.91 | 99.96 | 99.98 | 99.94 |
 | phase_margin (loop.pm_deg), lowest background of each range | at least 60 deg | E | 71.0 | 71.4 | 68.7 | 70.7 | 71.4 |
-| output_noise (noise.out_noise_mv), low range, 85 C, estimate | at most 2.0 mV | E | 1.24 | 1.12 | 1.38 | 1.26 | 1.22 |
-| power (power.power_uw) | at most 15 uW | E | 11.29 | | | | |
+| output_noise (noise.out_noise_mv), low range, 85 C, estimate | at most 2.0 mV | E | 0.871 | 0.830 | 0.933 | 0.866 | 0.879 |
+| power (power.power_uw) | at most 15 uW | E | 11.28 | | | | |
 | typical_run (inl.full_signal_v) | 0.52 to 0.57 V | E | 0.544 | | | | |
-| main_function (inl.full_signal_v) | 0.45 to 0.65 V | E | 0.544 | 0.488 | 0.614 | 0.545 | 0.543 |
-| model_agreement (model.model_error_mv) | at most 6 mV | M against E | -0.13 | -0.93 | 1.22 | 0.58 | -0.15 |
-| output_noise_stretch (noise.out_noise_mv), stretch | at most 1.0 mV | E | 1.24 (missed) | 1.12 (missed) | 1.38 (missed) | 1.26 (missed) | 1.22 (missed) |
+| main_function (inl.full_signal_v) | 0.45 to 0.65 V | E | 0.544 | 0.488 | 0.613 | 0.544 | 0.543 |
+| model_agreement (model.model_error_mv) | at most 6 mV | M against E | -0.15 | -0.20 | 1.26 | 0.56 | -0.10 |
+| output_noise_stretch (noise.out_noise_mv), stretch | at most 1.0 mV | E | 0.871 | 0.830 | 0.933 | 0.866 | 0.879 |
 | frame_to_frame (frames.frame_diff_mv), stretch | at most 1 mV | E | not measured | not measured | not measured | not measured | not measured |
 | sequencer_bench (sequencer.failures) | 0 | L | 0 | | | | |
 | sequencer_reset (sequencer.unknown_outputs) | 0 | L | 0 | | | | |
 | sequencer_route (seqflow.violations) | 0 | L | 0 | | | | |
 | sequencer_slack (seqflow.slack_ns) | at least 0 ns | L | see Sequencer | | | | |
-| dark_residual (dark.dark_residual_pct), project row | -0.5 to 0.5 % | E | 0.021 to 0.139 | 0.056 to 0.158 | 0.014 to 0.086 | 0.043 to 0.244 | 0.006 to 0.039 |
-| park_bias (park.park_bias_mv), project row | -2 to 2 mV | E | -0.95 | -0.87 | -1.23 | -1.10 | -0.95 |
-| recovery (recovery.recovery_mv), project row | -0.6 to 0.6 mV | E | -0.010 | -0.002 | -0.013 | -0.022 | -0.003 |
-| range_history (history.range_change_mv), project row | -0.6 to 0.6 mV | E | 0.0002 | 0.001 | 0.0001 | 0.0001 | 0.0003 |
+| dark_residual (dark.dark_residual_pct), project row | -0.5 to 0.5 % | E | 0.018 to 0.121 | 0.051 to 0.139 | 0.011 to 0.073 | 0.036 to 0.185 | 0.005 to 0.037 |
+| park_bias (park.park_bias_mv), project row | -2 to 2 mV | E | -0.95 | -0.87 | -1.31 | -1.18 | -0.95 |
+| recovery (recovery.recovery_mv), project row | -0.6 to 0.6 mV | E | 0.004 | 0.001 | -0.004 | -0.014 | -0.001 |
+| range_history (history.range_change_mv), project row | -0.6 to 0.6 mV | E | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | int_switches (switches.ron_kohm), project row | at most 50 kohm | E | 10.3 | 31.5 | 8.5 | 14.9 | 7.7 |
-| model_skim_error (model.skim_error_pct), project row | -2 to 2 % | M | 0.0285 | -0.030 | 0.136 | 0.070 | 0.077 |
+| model_skim_error (model.skim_error_pct), project row | -2 to 2 % | M | 0.053 | -0.009 | 0.211 | 0.139 | 0.099 |
 
 The drawn cells' own rows (`signoff run signoff/skimmer.toml` and `signoff/ota.toml` in the
 same CI run, the cell extracted and its bias block as schematic):
 
-| row | limit | view | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| memorized_error (skimmer_error.mem_error_worst_pct), 50 nA and 1 uA | -1 to 1 % | E | 0.044 | -0.039 | 0.197 |
-| gain (ota_gain.gain_db_min), OUT 0.45 to 0.95 V | at least 80 dB | E | 91.05 | 93.80 | 83.13 |
+| row | limit | view | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|---|
+| memorized_error (skimmer_error.mem_error_worst_pct), 50 nA and 1 uA | -1 to 1 % | E | 0.053 | -0.011 | 0.336 | | |
+| gain (ota_gain.gain_db_min), OUT 0.45 to 0.95 V | at least 80 dB | E | 91.05 | 93.80 | 83.13 | 82.56 | 93.99 |
 
 The frames bench runs the synthesised sequencer in Icarus inside ngspice, and ngspice's
-Icarus shim reports about 120 "time reversal" errors in each run, so signoff refuses its
-figure at every corner. The same bench with the PWL phases read 0.0001 to 0.0006 mV over
-the five corners on the same design (design notes, items 49 and 50).
+Icarus shim reports 250 to 749 "time reversal" errors in each run, so signoff refuses its
+figure at every corner. Those runs print 0.002 to 0.230 mV. The same bench with the PWL
+phases, in the low range and with the 10 us fine phase, read 0.0001 to 0.0006 mV over the
+five corners (design notes, items 49 and 50).
 
 Where a row prints several values (both ranges, several backgrounds), the table gives the
 worst or the span. The noise rows are estimates from .noise at 85 C at every corner. The
-mismatch row is the skim bench at ss_cold with 50 fixed seeds.
+mismatch row is the skim bench at ss_cold with 50 fixed seeds. The power bench also prints
+power_idle_uw, 11.42 uW over a background frame, with the preset's sink current from VDDSK
+counted. Crossings of the specification's ranges outside these corners are in the design
+notes (Crossings).
+
+### Before layout
+
+Before the skimmer and the OTA were drawn, and with the 10 us fine phase of that design,
+every block ran as schematic, from `signoff sim
+signoff/lewskim.toml BENCH --corner C --samples 0` on 2026-12-22 at the same corners. The
+power bench of that run subtracted the column sink's nominal 1 uA rather than its measured
+current (design notes, item 45).
+
+| row (bench.figure) | limit | tt | ss_cold | ff_hot | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|
+| skim_error (skim.skim_error_pct) | -2 to 2 % | 0.023 to 0.056 | -0.019 to 0.009 | 0.076 to 0.194 | 0.015 to 0.083 | 0.040 to 0.113 |
+| skim_mismatch (skim.skim_worst_pct, 50 seeds) | mean +- 3 sigma in -3 to 3 % | | -1.26 to 1.26 | | | |
+| inl (inl.inl_pct) | at most 0.1 % | 0.010 | 0.028 | 0.028 | 0.027 | 0.006 |
+| injection_efficiency (inj.inj_eff_pct) | at least 99 % | 99.98 | 99.92 | 99.98 | 99.98 | 99.93 |
+| phase_margin (loop.pm_deg) | at least 60 deg | 71.0 | 71.3 | 68.7 | 70.6 | 71.5 |
+| output_noise (noise.out_noise_mv, 85 C) | at most 2.0 mV | 1.26 | 1.14 | 1.40 | 1.28 | 1.23 |
+| power (power.power_uw) | at most 15 uW | 11.31 | | | | |
+| typical_run (inl.full_signal_v) | 0.52 to 0.57 V, tt | 0.544 | | | | |
+| main_function (inl.full_signal_v) | 0.45 to 0.65 V | 0.544 | 0.488 | 0.606 | 0.545 | 0.542 |
+| model_agreement (model.model_error_mv) | at most 6 mV | not built (pending) | | | | |
+| output_noise_stretch | at most 1.0 mV (stretch) | 1.26 | 1.14 | 1.40 | 1.28 | 1.23 |
+| frame_to_frame (frames.frame_diff_mv) | at most 1 mV (stretch) | 0.0002 | 0.0002 to 0.0091 over the five corners (signoff run) | | | |
+| sequencer rows | | not built (pending) | | | | |
+| dark_residual (dark.dark_residual_pct), project row | -0.5 to 0.5 % | 0.019 to 0.104 | 0.049 to 0.121 | 0.013 to 0.075 | 0.040 to 0.228 | 0.005 to 0.037 |
+| park_bias (park.park_bias_mv), project row | -2 to 2 mV | -0.95 | -0.86 | -1.17 | -1.10 | -0.97 |
+| recovery (recovery.recovery_mv), project row | -0.6 to 0.6 mV | -0.002 | -0.002 | -0.009 | -0.013 | 0.033 |
+| range_history (history.range_change_mv), project row | -0.6 to 0.6 mV | 0 | 0.001 | 0 | 0 | 0 |
+| int_switches (switches.ron_kohm), project row | at most 50 kohm | 10.3 | 31.5 | 8.5 | 14.9 | 7.7 |
 
 ### Integration gain and the MIM spread
 
 The integration gain is set by the cap_mim_m3_1 integration capacitor, whose value follows
 the kit's capacitance corner. The model bench measures Cint with a known current in the
-same run (M fit, the model bench at each corner in the CI run named above, 2026-12-22):
+same run (M fit, the model bench at each corner in the CI run named above, 2026-12-23):
 
 | | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
@@ -194,6 +229,32 @@ The gain therefore spreads by about +12 % and -10 % about its typical value, and
 signal reads 0.49 V at ss_cold and 0.61 V at ff_hot against 0.544 V at tt (main_function
 row). The cell has no gain trim; a per-column or per-frame gain calibration in the system
 removes this spread.
+
+## Layout
+
+`layout/core.py` draws the skimmer and the OTA with gdstk into `build/gds/` (`make layout`).
+It holds a few device primitives (a MOS with fingers and a gate bar, tap strips and
+columns, a MIM unit, via stacks) and places every device and wire by hand. The skimmer's
+small devices sit in two rows with a channel of metal-2 tracks beside each, and the script
+packs those tracks from the left. No GDS is committed.
+
+| cell | size | matching |
+|---|---|---|
+| skimmer | 289 x 95 um | 10:1 mirror as eleven 72/10 units in one row, the output unit in the centre and a dummy at each end, with a p-tap column between units; the drain cascodes in a row above in the same order; the memory's 1x and nine 9x units in one column with the 1x in the middle and dummies at the ends (the 9x centroid lies 1.2 um from the 1x, by the placement in `layout/core.py`); C1, C2 and C0 side by side above the switches, MEMG on its own tracks with VDDSK between it and every control line |
+| ota | 94 x 142 um | input pair in two rows of 2-finger units, ABBA and BAAB, dummies at the row ends; mirror ABBA; degeneration 2 x 2 cross-coupled; cascodes mirror-imaged about the centre line; six 25.3 um MIM units as a 2 x 3 array |
+
+Both cells pass the kit's KLayout deck and Magic's full rules with no violation, match their
+schematics in LVS (skimmer 72 devices and 13 ports, OTA 19 devices and 8 ports) and are
+extracted with capacitance only (935 fF and 1239 fF of wiring), in `signoff run
+signoff/skimmer.toml` and `signoff run signoff/ota.toml` of the CI run named above. `signoff/skimmer.toml` and
+`signoff/ota.toml` hold these checks and one row each: the skimmer's memorized-current error
+at 50 nA and 1 uA (within 1 %, at tt, ss_cold and ff_hot) and the OTA's gain over OUT 0.45
+to 0.95 V (at least 80 dB, at the five corners).
+Both benches bias their cell from the bias block, which is not drawn, so signoff cannot judge
+those rows as extracted, and they stand on `signoff/pending` with their figures. A planted
+layout fault (the mirror's output unit drawn onto the input units' drain strap) fails LVS.
+
+The layout is drawn in the Curves section below.
 
 ## Real-number model
 
@@ -220,19 +281,19 @@ sequencer at the same point, and compares INT at the end of integration:
 
 | corner | INT, transistors | INT, model | model_error_mv | OUT error (mV) | skim error, model | noise, model |
 |---|---|---|---|---|---|---|
-| tt | 1.00296 V | 1.00283 V | -0.13 | -0.20 | 0.0285 % | 1.25 mV |
-| ss_cold | 1.03178 V | 1.03085 V | -0.93 | -1.03 | -0.030 % | 1.12 mV |
-| ff_hot | 0.96985 V | 0.97108 V | 1.22 | 1.22 | 0.136 % | 1.38 mV |
-| sf_hot | 1.00196 V | 1.00255 V | 0.58 | 0.39 | 0.070 % | 1.26 mV |
-| fs_cold | 1.00427 V | 1.00412 V | -0.15 | -0.09 | 0.077 % | 1.20 mV |
+| tt | 1.00331 V | 1.00316 V | -0.15 | -0.23 | 0.053 % | 0.82 mV |
+| ss_cold | 1.03133 V | 1.03113 V | -0.20 | -0.31 | -0.009 % | 0.72 mV |
+| ff_hot | 0.97100 V | 0.97226 V | 1.26 | 1.26 | 0.211 % | 0.93 mV |
+| sf_hot | 1.00294 V | 1.00350 V | 0.56 | 0.37 | 0.139 % | 0.87 mV |
+| fs_cold | 1.00447 V | 1.00437 V | -0.10 | -0.04 | 0.099 % | 0.76 mV |
 
 The fitted terms at the low range's 100 nA end, with the same run's Cint:
 
 | | tt | ss_cold | ff_hot | sf_hot | fs_cold |
 |---|---|---|---|---|---|
-| mirror term | 0.008 % | -0.037 % | 0.047 % | 0.018 % | 0.001 % |
-| switch term | -0.007 % | 0.005 % | -0.012 % | -0.006 % | 0.031 % |
-| eta, low / high range | 99.03 / 99.93 % | 99.20 / 99.92 % | 98.60 / 99.90 % | 99.03 / 99.92 % | 98.95 / 99.91 % |
+| mirror term | 0.008 % | -0.037 % | 0.047 % | 0.018 % | 0.002 % |
+| switch term | 0.015 % | 0.027 % | 0.061 % | 0.062 % | 0.052 % |
+| eta, low / high range | 99.02 / 99.92 % | 99.20 / 99.92 % | 98.59 / 99.90 % | 99.03 / 99.92 % | 98.96 / 99.91 % |
 
 eta is the model's fitted ratio of INT's swing to the charge that the same deck's Cint
 predicts over the nominal 12 us. It is a fit parameter, not the injection_efficiency row's
@@ -242,44 +303,44 @@ measurement. The model's noise is the noise bench's terms at the corner's own te
 The model's output is linear in the signal by construction, so its INL reads zero. The
 circuit's own nonlinearity is the inl row's figure.
 
-Records on the model at tt (`model/params_tt.txt`, 2026-12-22):
+Records on the model at tt (`model/params_tt.txt` of `make model-params`, 2026-12-23):
 
 - `make linearity`: every 1 nA step up to 44 nA at 100 nA of background in the low range, and
   every 10 nA step up to 440 nA at 1 uA in the high range. Swing 0.589 V and 0.591 V, gain
   -13.40 mV/nA and -1.343 mV/nA, INL 0.0000 % (M).
 - `make frames16`: 16 low-range frames with 22 nA on every detector and each detector's
-  background moved between 50 and 100 nA from frame to frame. OUT stays within 0.578 to
-  0.579 V, a spread of 0.41 mV, and the largest frame-to-frame change is 0.30 mV (M). The
+  background moved between 50 and 100 nA from frame to frame. OUT stays within 0.5785 to
+  0.5790 V, a spread of 0.49 mV, and the largest frame-to-frame change is 0.34 mV (M). The
   spread is the skim error's dependence on the background.
 
-Model transfer and residual of both ranges (M, `make linearity` at tt, 2026-12-22):
+Model transfer and residual of both ranges (M, `make linearity` at tt, 2026-12-23):
 
 ![model transfer](model_transfer.png)
 
 ## Sequencer
 
-Yosys maps the sequencer to 186 sky130_fd_sc_hd cells (1778 um2, `make cosim`), 36 of them flip-flops. Its self-checking bench
+Yosys maps the sequencer to 189 sky130_fd_sc_hd cells (1815 um2, `make cosim`), 36 of them flip-flops. Its self-checking bench
 (`tb/sequencer_tb.sv` around the model) checks the order of every edge, one-hot selects,
 SKIM closing before CAL opens, non-overlap, every window length in both ranges, a RANGE
 change inside a frame, and EN falling inside a sub-frame and inside a background frame. A
 reset test drives RST_N and checks that no output is unknown.
 
 The kit's stock OpenROAD flow on sky130hd (`flow/run.sh`) places and routes it at 35 %
-utilisation (about 82 x 82 um) with the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C,
+utilisation (about 81 x 81 um) with the slow (ss, -40 C, 1.60 V) and fast (ff, 100 C,
 1.95 V) Liberty sets and a 5 % derate. EN, RANGE and RST_N are asynchronous and reach only
 their synchronisers, so they carry a 5 ns bound in place of a clock relation.
 
 | check | slow corner | fast corner |
 |---|---|---|
-| setup slack | 4.413 ns | 4.865 ns |
-| hold slack (0.1 ns hold margin in the flow) | 0.306 ns | 0.136 ns |
+| setup slack | 4.412 ns | 4.865 ns |
+| hold slack (0.1 ns hold margin in the flow) | 0.352 ns | 0.147 ns |
 | routing DRC, antenna, slew, capacitance and fanout violations | 0 in all | |
 
 The worst setup path is the 5 ns bound on the asynchronous inputs. The sequencer bench and
 the reset test report 0 failures and 0 unknown outputs (L).
 
 The routed sequencer (L, `make seqflow-plot`: `flow/run.sh`, then `flow/layout.py` on its
-GDS, 2026-12-22):
+GDS, 2026-12-23):
 
 ![sequencer layout](sequencer_layout.png)
 
@@ -289,11 +350,11 @@ outputs through sky130_fd_sc_hd buffers into the transistor cell, from power-up.
 ## Curves
 
 Whole-cell transfer at tt, both ranges, with the residual of OUT from its line fit (E,
-`make sim`, 2026-12-22):
+`make sim` as the first step of the CI run named above, 2026-12-22):
 
 ![transfer](transfer_tt.png)
 
-Skim error and dark residual against background at the five corners (E, `tools/plot_datasheet.py` on that CI run's `build/signoff/lewskim/spec`):
+Skim error and dark residual against background at the five corners (E, `tools/plot_datasheet.py` on that CI run's `build/signoff/lewskim/spec`, 2026-12-23):
 
 ![skim error and dark residual](skim_dark.png)
 
@@ -301,7 +362,7 @@ Output noise terms at 85 C (E, estimate from .noise, `tools/plot_datasheet.py` o
 
 ![noise terms](noise_terms.png)
 
-Skim-error mismatch at ss_cold, 50 seeds (E, `tools/plot_datasheet.py` on that CI run's `build/signoff/lewskim/spec`):
+Skim-error mismatch at ss_cold, 50 seeds (E, `tools/plot_datasheet.py` on that CI run's `build/signoff/lewskim/spec`, 2026-12-23):
 
 ![mismatch](mismatch.png)
 
@@ -329,14 +390,10 @@ Layout of the drawn skimmer (289 x 95 um) and OTA (94 x 142 um), `make layout-pl
 
 `signoff/pending` lists what is not met. In short:
 
-- The stretch output-noise row was missed in the run above (1.12 to 1.38 mV against 1.0 mV
-  at 85 C). Since the fine phase was lengthened and the noise bench reads each memory sample
-  in its own state, it reads 0.83 to 0.93 mV at the five corners (`signoff sim
-  signoff/lewskim.toml noise --corner C`, 2026-12-22, E), and it is off the pending list.
 - The stretch frame-to-frame row is not measured under the synthesised sequencer (above).
 - The planted fault that puts PHI1's dummy on the wrong phase is a listed miss: it raises
-  the skim error to 0.10 % at tt and 0.43 % at ff_hot, inside the 2 % row (skim sims with
-  the fault applied, 2026-12-22, E).
+  the skim error to 0.11 % at tt and 0.43 % at ff_hot, inside the 2 % row (the fault's run
+  in the CI run named above, E).
 - The skimmer's and the OTA's own rows cannot be judged as extracted while the bias block is
   not drawn. Their figures are in the table above.
 - The OTA's gain at OUT 0.95 V is 69.3 to 80.1 dB at 1.62 V and 85 C, against its 80 dB over
