@@ -3,12 +3,11 @@ skimmer_fine -- time constant of the fine phase, both ranges, lowest and highest
 * MEMG of copy 1 and -q into MEMG of copy 2, and half their MEMG difference is the error that
 * the fine loop (PHI2 and CAL closed) has to pull back. Everything else the two copies share,
 * PHI1's own charge included, drops out of the difference.
-* Sequence: preset, then L 100n, L 50n, H 1u, H 0.5u; each a memorize of the range's length
-* and a fine phase held open for tobs, far past the sequencer's.
 .include $ROOT/benches/lib/timing.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/lib/skimmer_fixture.spice
 
+* each fine phase is held open for tobs, far past the sequencer's
 .param tobs_lo = 400u tobs_hi = 100u
 .param tgap = 1u
 .param qpert = 2f
