@@ -365,7 +365,9 @@ history, switches) ran outside CI at the crossings of the specification's ranges
 five corners leave out, under `benches/crossings.toml` (`make crossings`, 2026-12-22): ff at
 1.62 V and 85 C with low and with high R and C, ss at 1.62 V and -40 C with low R and C, and
 ff at 1.98 V and 85 C with high R and C. Slow and cold at 1.62 V is the ss_cold corner
-itself. Every row's figure holds there after items 17 and 26:
+itself. Every row's figure holds there after items 17 and 26. These runs were on the
+schematic, with the 10 us fine phase and the 200 ns largest step; they have not been
+repeated since items 51 and 53.
 
 | figure | ff, 1.62 V, 85 C, RC low | same, RC high | ss, 1.62 V, -40 C, RC low | ff, 1.98 V, 85 C, RC high |
 |---|---|---|---|---|
