@@ -271,3 +271,9 @@ and ``cal_opens_before_skim`` fail model_skim_error and sequencer_bench.
        make target (plan, part 7).
      - ``.ci/run`` on a clean clone of 2026-12-23: 73 min of user CPU time and 14 min 55 s
        of wall time on 8 cores (README). The tile's record: not yet shown.
+   * - R35
+     - Documents claimed zero detector bias, ICAL in memorize only and a background on OUT
+       in the background frame; no read time.
+     - low
+     - Stated: offset current, ICAL while CAL is high, reset level, 5 us read.
+     - Documents only.

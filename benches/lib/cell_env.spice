@@ -13,7 +13,7 @@ Vdump VDUMP 0 PWL(0 {vup*vrst} {tpup+1n} {vrst})
 Vrst VRST 0 PWL(0 {vup*vrst} {tpup+1n} {vrst})
 Iref 0 IBIAS {iref}
 
-* DSENSE is a wire to the common, the detector bias being 0 V; the loop bench excites it
+* DSENSE is a wire to the common, so a detector's bias is the OTA's offset; the loop bench excites it
 Vsense DSENSE DETCOM DC 0 AC {sense_ac}
 Xcell VDD VDDSK VDUMP 0 DSENSE VRST IBIAS ICAL D0 D1 D2 D3 OUT
 + SEL0 SEL1 SEL2 SEL3 CAL PHI1 PHI2 SKIM PRESET RST STEER RANGE SH RSEL lewskim_cell

@@ -1,14 +1,18 @@
 # Lewskim
 
-Lewskim is a background-skimming readout unit cell for a thermoelectrically cooled infrared
-photodiode focal-plane array, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C). One cell
-serves a 2x2 group of detectors through shared buffered direct injection (SBDI): one OTA
-holds the selected detector at the common's potential through its injection transistor,
-whose gate is held on a capacitor while the other three are read. Before each detector
-integrates, a memory-function current skimmer memorizes a tenth of a calibration current
-of ten times that detector's background and returns it into the injection transistor's
-drain, under a drain cascode, so only the signal reaches the integration node (12 us,
-0.88 pF or 8.8 pF by a range pin). The result is sampled and buffered to the column.
+Lewskim is a background-skimming readout unit cell for a thermoelectrically cooled
+infrared photodiode focal-plane array, on SKY130 at 1.8 V (1.62 to 1.98 V, -40 to 85 C).
+One cell serves a 2x2 group of detectors through shared buffered direct injection (SBDI):
+through the selected detector's injection transistor, one OTA holds that detector's
+cathode at DSENSE, the sensed potential of the common, within the OTA's input offset,
+which is not cancelled; the other three keep their injection gates on hold capacitors.
+Before each detector integrates, a memory-function current skimmer memorizes a tenth of a
+calibration current ICAL, ten times the current that the detector draws at its bias with
+no signal, and returns it into the injection transistor's drain, under a drain cascode, so
+only the signal, and any current that ICAL/10 does not match, reaches the integration node
+(12 us, 0.88 pF or 8.8 pF by a range pin). The result is sampled and buffered to the
+column. ICAL's level and window, and when OUT is read, are in the datasheet (Pins,
+Operation).
 
 Every block is a hand-written SPICE subcircuit. The skimmer and the OTA are drawn
 (`layout/core.py`), and every bench simulates their netlists as extracted from the layout;

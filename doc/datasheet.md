@@ -3,9 +3,10 @@
 Lewskim is a background-skimming readout unit cell for a cooled infrared photodiode
 focal-plane array, on SKY130 at 1.8 V. One cell serves a 2x2 group of detectors through
 shared buffered direct injection (SBDI). Before each detector integrates, a memory-function
-current skimmer memorizes a tenth of a calibration current of ten times that detector's
-background and returns it into the injection transistor's drain, so only the signal reaches
-the integration capacitor. The result is sampled and buffered onto the column. A synthesisable
+current skimmer memorizes a tenth of a calibration current ICAL, ten times the current that
+the detector draws at its bias with no signal, and returns it into the injection
+transistor's drain, so only the signal, and any current that ICAL/10 does not match, reaches
+the integration node. The result is sampled and buffered onto the column. A synthesisable
 phase sequencer makes the cell's control lines from a clock, an enable and a range pin.
 
 Every figure below is marked with the view it comes from:
@@ -26,23 +27,30 @@ schematics.
 ## Operation
 
 A frame is four sub-frames, one for each detector in turn (SEL0 to SEL3). In each
-sub-frame the calibration source pushes ten times the selected detector's background into
-ICAL, and the skimmer's 10:1 mirror and memory transistor settle to the background
-(memorize). PHI1 opens first, and through the fine phase the memory's loop pulls the
-sample that PHI1 left on its gate back through C2. PHI2 then opens, the memory's gate is held
-on its three MIM capacitors, and SKIM returns the memorized current into the drain of the detector's injection
-transistor, under its drain cascode. RST opens, STEER sends the drain current to INT for
-12 us, and INT falls by the signal's charge only. SH samples INT onto HOLD, the source
-follower drives OUT while RSEL is high, and RST closes for the next sub-frame.
+sub-frame the calibration source pushes ICAL into the pin for as long as CAL is high, and
+the skimmer's 10:1 mirror and memory transistor settle to ICAL/10 (memorize). PHI1 opens
+first, and through the fine phase the memory's loop compares the memory with ICAL/10 and
+pulls the sample that PHI1 left on its gate back through C2. PHI2 then opens, the memory's
+gate is held on its three MIM capacitors, and SKIM returns the memorized current into the
+drain of the detector's injection transistor, under its drain cascode. A calibration source
+that stops at the end of the memorize phase makes the skim fail. RST opens, STEER sends the
+drain current to INT for 12 us, and INT falls by the charge of the signal and of any
+current that ICAL/10 does not match. Where ICAL/10 exceeds the detector's current by more
+than the signal, the injection transistor cannot take the skim and OUT stays at the reset
+level. SH samples INT onto HOLD, the source follower drives OUT while RSEL is high (all the
+time the sequencer runs), and RST closes for the next sub-frame. OUT is read 5 us into the
+next sub-frame (5.5 us after SH falls), where every figure here that reads OUT is taken.
+HOLD leaks toward the reset level after that, and in the low range a read at the end of the
+hold fails the inl row at ff, 1.62 V, 85 C.
 
 Deselected detectors keep their bias on a gate hold capacitor each. RANGE selects the
 integration capacitance (0.88 pF, or 8.8 pF for the high range), and with it the range of
 backgrounds that the skimmer takes.
 
 After EN rises the sequencer runs one background frame, in which PRESET holds the skimmer
-idle at a preset level and the system measures each detector's background. Skimming frames
-follow. When EN falls, the running sub-frame ends and the cell parks with RST on, PRESET high
-and RSEL low.
+idle at a preset level. STEER stays low, so OUT carries only the reset level, and the system
+supplies each ICAL level from its own calibration. Skimming frames follow. When EN falls,
+the running sub-frame ends and the cell parks with RST on, PRESET high and RSEL low.
 
 ## Pins
 
@@ -55,9 +63,9 @@ Cell (`cells/lewskim_cell.spice`):
 | VSS | ground | |
 | VRST | analog in | INT's reset level, 1.3 V |
 | VDUMP | analog in | level of the deselected drain, at VRST |
-| DSENSE | analog in | sense wire to the detector common; the loop holds each detector's cathode at this potential |
+| DSENSE | analog in | sense wire to the detector common; the loop holds each cathode at DSENSE within the OTA's input offset, which is not cancelled. Across a 100 kohm shunt the offset drives a per-detector current, which the skimmer removes only when ICAL includes it |
 | IBIAS | current in | 1 uA bias reference, into the pin |
-| ICAL | current in | calibration current, ten times the selected detector's background, into the pin during memorize |
+| ICAL | current in | calibration current, ten times the current that the selected detector draws at its bias with no signal, which includes the current that the OTA's offset drives through the detector's shunt; into the pin for as long as CAL is high (the memorize, fine and hold phases and 2 counts into skim) |
 | D0 to D3 | analog | detector cathodes |
 | OUT | analog out | source-follower output to the column (1 uA column sink, 2 pF) |
 | SEL0 to SEL3 | logic in | detector select, one-hot |
@@ -119,10 +127,14 @@ from the sequencer's bench (`make timing`, `tb/sequencer_tb.sv` in Icarus, 2026-
 | IBIAS | | 1 | | uA |
 | background, low range | 50 | | 100 | nA |
 | background, high range | 0.5 | | 1.0 | uA |
-| ICAL, low range | 0.5 | | 1.0 | uA |
-| ICAL, high range | 5 | | 10 | uA |
+| ICAL, low range (below) | 0.5 | | 1.0 | uA |
+| ICAL, high range (below) | 5 | | 10 | uA |
 | full-scale signal (0.55 V at OUT), low / high range | | 40 / 400 | | nA |
 | CLK | | 10 | | MHz |
+
+ICAL, in either range, is ten times the current that the selected detector draws at its
+bias with no signal, which includes the current that the OTA's offset drives through the
+detector's shunt.
 
 ### Calibration-current compliance
 
@@ -376,9 +388,11 @@ Layout of the drawn skimmer (289 x 95 um) and OTA (94 x 142 um), `make layout-pl
 - The 10:1 mirror is a simple nfet pair, as specified, with a self-biased cascode pair of the
   same ratio holding its two drains equal. The kit's weak-inversion Early voltage of 5 to
   9.5 V would otherwise put 1 to 11 % of error into the mirror.
-- The injection loop holds each cathode at DSENSE, the sensed potential of the detector
-  common (zero detector bias), rather than at an absolute 0.35 V. The common is fed at
-  0.35 V through 1 kohm, so its IR drop does not reach the detector's bias.
+- The injection loop holds each cathode at DSENSE within the OTA's input offset, which is
+  not cancelled, rather than at an absolute 0.35 V. DSENSE senses the detector common, which
+  is fed at 0.35 V through 1 kohm, so the common's IR drop does not reach the detector's
+  bias. Across a 100 kohm shunt the offset drives a per-detector current, which the skimmer
+  removes only when ICAL includes it.
 - The skimmer has a PRESET pin and the integrator's window a STEER pin beyond the
   specification's pin list. PRESET keeps the first memorize after an idle frame at the steady
   error, and STEER lets RST and SH work on a static INT.
