@@ -26,22 +26,22 @@ schematics.
 
 ## Operation
 
-A frame is four sub-frames, one for each detector in turn (SEL0 to SEL3). In each
-sub-frame the calibration source pushes ICAL into the pin for as long as CAL is high, and
-the skimmer's 10:1 mirror and memory transistor settle to ICAL/10 (memorize). PHI1 opens
+A frame is four sub-frames, one for each detector in turn (SEL0 to SEL3). In each sub-
+frame the calibration source pushes ICAL into the pin for as long as CAL is high, and the
+skimmer's 10:1 mirror and memory transistor settle to ICAL/10 (memorize). PHI1 opens
 first, and through the fine phase the memory's loop compares the memory with ICAL/10 and
 pulls the sample that PHI1 left on its gate back through C2. PHI2 then opens, the memory's
 gate is held on its three MIM capacitors, and SKIM returns the memorized current into the
-drain of the detector's injection transistor, under its drain cascode. A calibration source
-that stops at the end of the memorize phase makes the skim fail. RST opens, STEER sends the
-drain current to INT for 12 us, and INT falls by the charge of the signal and of any
-current that ICAL/10 does not match. Where ICAL/10 exceeds the detector's current by more
-than the signal, the injection transistor cannot take the skim and OUT stays at the reset
-level. SH samples INT onto HOLD, the source follower drives OUT while RSEL is high (all the
-time the sequencer runs), and RST closes for the next sub-frame. OUT is read 5 us into the
-next sub-frame (5.5 us after SH falls), where every figure here that reads OUT is taken.
-HOLD leaks toward the reset level after that, and in the low range a read at the end of the
-hold fails the inl row at ff, 1.62 V, 85 C.
+drain of the detector's injection transistor, under its drain cascode. A calibration
+source that stops at the end of the memorize phase makes the skim fail. RST opens, STEER
+sends the drain current to INT for 12 us, and INT falls by the charge of the signal and of
+any current that ICAL/10 does not match. Where ICAL/10 exceeds the detector's current with
+no signal by more than the signal, the injection transistor cannot take the skim and OUT
+stays at the reset level. SH samples INT onto HOLD, the source follower drives OUT while
+RSEL is high (all the time the sequencer runs), and RST closes for the next sub-frame. OUT
+is read 5 us into the next sub-frame (5.5 us after SH falls), where every figure here that
+reads OUT is taken. HOLD leaks toward the reset level after that, and in the low range a
+read at the end of the hold fails the inl row at ff, 1.62 V, 85 C.
 
 Deselected detectors keep their bias on a gate hold capacitor each. RANGE selects the
 integration capacitance (0.88 pF, or 8.8 pF for the high range), and with it the range of
